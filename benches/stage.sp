@@ -1,0 +1,64 @@
+doubler_stage stage bench
+
+.param fclk=20e6
+.param iload=200e-6
+.param settle=2e-6
+.param window=1e-6
+.param tper={1/fclk}
+.param cout=50p
+
+* supplies and ideal four-phase clocks
+Vin in 0 {vin}
+Vdd vdd 0 {vdd}
+Vph1 ph1 0 pulse(0 {vdd} 0 0.5n 0.5n {tper/2-0.5n} {tper})
+Vph2 ph2 0 pulse(0 {vdd} {tper/2} 0.5n 0.5n {tper/2-0.5n} {tper})
+Vph3 ph3 0 pulse(0 {vdd} {tper/2+2n} 0.5n 0.5n {tper/2-4.5n} {tper})
+Vph4 ph4 0 pulse(0 {vdd} 2n 0.5n 0.5n {tper/2-4.5n} {tper})
+
+xdut in out ph1 ph2 ph3 ph4 vdd 0 doubler_stage
+
+* no load in the first window, iload in the second
+Cout out 0 {cout}
+Iload out 0 pwl(0 0 {settle+window} 0 {settle+window+1n} {iload})
+
+* ports and the terminal nets of every MOS
+.save v(in) v(out) v(vdd) v(ph1) v(ph2) v(ph3) v(ph4)
+.save v(xdut.ta) v(xdut.tb) v(xdut.ga) v(xdut.gb)
+.save v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4)
+.save v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4)
+.save i(vin) i(vdd) i(vph1) i(vph2) i(vph3) i(vph4)
+
+.csparam tstop={2*settle+2*window}
+.csparam win0={settle}
+.csparam win1={settle+window}
+.csparam win2={2*settle+window}
+.csparam win3={2*settle+2*window}
+.csparam iload={iload}
+.csparam vin={vin}
+.csparam vdd={vdd}
+
+.control
+set num_threads=1
+tran 0.1n $&tstop $&win0
+
+meas tran out_idle avg v(out) from=$&win0 to=$&win1
+meas tran out_load avg v(out) from=$&win2 to=$&win3
+let supply = -(v(in)*i(vin) + v(vdd)*i(vdd) + v(ph1)*i(vph1) + v(ph2)*i(vph2) + v(ph3)*i(vph3) + v(ph4)*i(vph4))
+meas tran power_in avg supply from=$&win2 to=$&win3
+
+let pout = out_load*iload
+let drop = vin + vdd - out_load
+let eff = 100*pout/power_in
+let pin_uw = 1e6*power_in
+let pout_uw = 1e6*pout
+echo "vout0_v = $&out_idle"
+echo "vout_v = $&out_load"
+echo "drop_v = $&drop"
+echo "pin_uw = $&pin_uw"
+echo "pout_uw = $&pout_uw"
+echo "eff_pct = $&eff"
+echo "window $&win0 $&win1"
+echo "window $&win2 $&win3"
+write stage.raw
+.endc
+.end

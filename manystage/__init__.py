@@ -1,0 +1,3 @@
+# manystage
+
+__version__ = "0.1.0"
