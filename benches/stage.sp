@@ -34,8 +34,8 @@ Iload out 0 pwl(0 0 {settle+window} 0 {settle+window+1n} {iload})
 .csparam win2={2*settle+window}
 .csparam win3={2*settle+2*window}
 .csparam iload={iload}
-.csparam vin={vin}
-.csparam vdd={vdd}
+.csparam vin_dc={vin}
+.csparam vdd_dc={vdd}
 
 .control
 set num_threads=1
@@ -47,7 +47,7 @@ let supply = -(v(in)*i(vin) + v(vdd)*i(vdd) + v(ph1)*i(vph1) + v(ph2)*i(vph2) + 
 meas tran power_in avg supply from=$&win2 to=$&win3
 
 let pout = out_load*iload
-let drop = vin + vdd - out_load
+let drop = vin_dc + vdd_dc - out_load
 let eff = 100*pout/power_in
 let pin_uw = 1e6*power_in
 let pout_uw = 1e6*pout

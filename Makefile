@@ -1,0 +1,54 @@
+# manystage
+
+CELLS := doubler_stage
+VENV := $(CURDIR)/.venv
+export PATH := $(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+
+# python3 -m runs the package of this folder, also in signoff's patched copies
+PY := python3
+STEP = /usr/bin/time -f "step $@: %e s, peak %M kB"
+
+.PHONY: all venv netlists gds rings signoff run pytest fresh test pending clean
+
+all: run
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+netlists:
+	$(STEP) $(PY) -m manystage.cli netlist
+
+gds:
+	for cell in $(CELLS); do $(STEP) $(PY) -m manystage.cli layout $$cell || exit 1; done
+
+rings: gds
+	for cell in $(CELLS); do $(STEP) $(PY) rules/rings.py build/gds/$$cell.gds || exit 1; done
+
+signoff: netlists gds
+	for cell in $(CELLS); do $(STEP) signoff run signoff/$$cell.toml || exit 1; done
+
+run: venv
+	$(MAKE) signoff
+
+pytest: venv
+	$(STEP) $(PY) -m pytest -q
+
+# committed views must equal what the generators write
+fresh: venv
+	$(PY) -m manystage.cli netlist
+	git diff --exit-code -- cells sizing
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: venv
+	$(MAKE) pytest fresh rings signoff pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,15 @@
+# Shared test set-up
+
+import os
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
