@@ -26,7 +26,7 @@ CONDUCTORS = [
     "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
     "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2",
 ]
-LAYER_NAMES = CONDUCTORS + ["MIM", "Vmim", "Activ", "pSD", "NWell", "nBuLay", "Cont"]
+LAYER_NAMES = CONDUCTORS + ["MIM", "Vmim", "Activ", "pSD", "NWell", "nBuLay", "Cont", "GatPoly"]
 
 SIDES = {
     "left": (-1, 0),
@@ -247,7 +247,9 @@ def tub_extent(nwell, tub):
 
 # Check that every tub sits in the hole of a contacted substrate tap ring
 def check_guards(layout, cell):
-    tubs = flat_region(layout, cell, "nBuLay").merged()
+    # The kit's ntap1 draws nBuLay around its own Activ, so only nBuLay over a gate is a tub
+    gates = flat_region(layout, cell, "GatPoly") & flat_region(layout, cell, "Activ")
+    tubs = flat_region(layout, cell, "nBuLay").merged().interacting(gates)
     if tubs.is_empty():
         return 0, []
     nwell = flat_region(layout, cell, "NWell").merged()
@@ -295,7 +297,7 @@ def survey(layout, top, require_mim=False, require_tub=False):
     result.tubs, guard_violations = check_guards(layout, cell)
     result.violations += guard_violations
     if require_tub and result.tubs == 0:
-        result.violations.append(Violation(GUARD, *origin, f"cell {cell.name} contains no nBuLay, but a tub was required"))
+        result.violations.append(Violation(GUARD, *origin, f"cell {cell.name} contains no tub (nBuLay over a gate), but a tub was required"))
     return result
 
 
@@ -330,7 +332,7 @@ def main(argv=None):
     parser.add_argument("gds", help="layout to check")
     parser.add_argument("--top", help="top cell name (default: the single top cell)")
     parser.add_argument("--require-mim", action="store_true", help="fail when the top cell contains no MIM")
-    parser.add_argument("--require-tub", action="store_true", help="fail when the top cell contains no nBuLay")
+    parser.add_argument("--require-tub", action="store_true", help="fail when the top cell contains no tub")
     args = parser.parse_args(argv)
 
     try:
@@ -354,7 +356,7 @@ def main(argv=None):
         f"{dummies} dummy), {result.tubs} tubs, {len(result.violations)} violations"
     )
     if not result.units and not result.tubs:
-        print("rings: note: no MIM and no nBuLay, so nothing was checked")
+        print("rings: note: no MIM and no tub, so nothing was checked")
     return 1 if result.violations else 0
 
 

@@ -99,8 +99,10 @@ def test_clean_array_passes(cmim_library):
 def test_missing_side_dummy_fails(cmim_library):
     layout, cell = capacitor_layout(cmim_library, missing={(0, 1)})
     violations = report(rings.check(layout, cell))
-    assert flagged(violations, rings.DUMMY) == [centre(1, 1), centre(1, 2)]
-    assert "at its left" in violations[0].message or "at its left" in violations[1].message
+    messages = {(v.x, v.y): v.message for v in violations}
+    assert sorted(messages) == [centre(1, 1), centre(1, 2)]
+    assert messages[centre(1, 1)].endswith("at its left")
+    assert messages[centre(1, 2)].endswith("at its lower left")
 
 
 def test_missing_corner_dummy_fails(cmim_library):
@@ -193,11 +195,27 @@ def draw_ring(layout, cell, tap_cuts=(), metal_cuts=(), contacts=True):
         draw(layout, cell, "Cont", *(squares & metal).each())
 
 
+def draw_gate(layout, cell, x, y):
+    draw(layout, cell, "Activ", db.DBox(x - 1, y - 1, x + 1, y + 1))
+    draw(layout, cell, "GatPoly", db.DBox(x - 0.3, y - 1.5, x + 0.3, y + 1.5))
+
+
 def tub_layout():
     layout, cell = new_layout()
     draw(layout, cell, "nBuLay", db.DBox(0, 0, 20, 20))
     draw(layout, cell, "NWell", db.DBox(-1, -1, 21, 21))
+    draw_gate(layout, cell, 10, 10)
     return layout, cell
+
+
+def test_nbulay_without_a_gate_is_no_tub():
+    # the kit's ntap1 draws nBuLay around its own Activ
+    layout, cell = new_layout()
+    draw(layout, cell, "nBuLay", db.DBox(0, 0, 2, 2))
+    draw(layout, cell, "NWell", db.DBox(-1, -1, 3, 3))
+    result = rings.survey(layout, cell)
+    assert result.tubs == 0
+    assert result.violations == []
 
 
 def test_closed_guard_ring_passes():
@@ -264,6 +282,7 @@ def test_isolated_pwell_tub():
     for name in ("Activ", "pSD", "Metal1"):
         draw(layout, cell, name, *inner.each())
     draw(layout, cell, "Cont", db.DBox(3.9, 9.9, 4.1, 10.1))
+    draw_gate(layout, cell, 10, 10)
     violations = report(rings.check(layout, cell))
     assert [v.message for v in violations] == ["tub has no closed substrate tap ring with Metal1 around it"]
 

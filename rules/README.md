@@ -34,7 +34,7 @@ A MIM unit is one merged MIM polygon. It is a dummy when its top plate (MIM, Vmi
 
 The pitch of an active unit is the distance to the nearest unit of the same size in its own row (horizontal) and its own column (vertical). A dummy placed at any other spacing therefore leaves the unit short of a neighbour on the far side.
 
-A tub is one merged nBuLay polygon together with every NWell it touches, with holes filled, so that the isolated p-well and its own body taps count as part of the tub. The substrate tap is Activ with pSD and outside every NWell.
+A tub is one merged nBuLay polygon over at least one gate, together with every NWell it touches, with holes filled, so that the isolated p-well and its own body taps count as part of the tub. The kit's ntap1 PCell draws nBuLay around its own Activ, which is why nBuLay with no gate over it is not a tub. The substrate tap is Activ with pSD and outside every NWell.
 
 ## Notes
 
