@@ -1,0 +1,50 @@
+# Layout generators
+
+import os
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from manystage import kit
+from manystage.errors import InputError
+from manystage.layout import doubler, kit_cells, picture
+
+GENERATORS = {"doubler_stage": doubler.generate}
+
+
+def build(cell_name, sizing, out_dir="build/gds"):
+    """Draw a cell from the sizing; write its GDS and a PNG picture. Returns the GDS path."""
+    if cell_name not in GENERATORS:
+        raise InputError(f"no layout generator for cell {cell_name} (known: {', '.join(sorted(GENERATORS))})")
+    if cell_name not in sizing.get("cells", {}):
+        raise InputError(f"the sizing holds no cell {cell_name}")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = kit.TECHNOLOGY
+    top = GENERATORS[cell_name](layout, kit_cells.Kit(layout), sizing, cell_name)
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    gds = write_gds(layout, top, out / f"{cell_name}.gds")
+    picture.write_png(gds, cell_name, out / f"{cell_name}.png")
+    return gds
+
+
+def write_gds(layout, top, path):
+    """Write the top cell and all below it, with no time stamps, through a temporary name."""
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    options.gds2_write_timestamps = False
+    options.gds2_libname = top.name
+    options.select_cell(top.cell_index())
+    path = Path(path)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".gds")
+    os.close(handle)
+    try:
+        layout.write(temporary, options)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+    return path
