@@ -26,8 +26,8 @@ netlists:
 gds:
 	for cell in $(CELLS); do $(STEP) $(PY) -m manystage.cli layout $$cell || exit 1; done
 
-rings: gds
-	for cell in $(CELLS); do $(STEP) $(PY) rules/rings.py build/gds/$$cell.gds || exit 1; done
+rings:
+	for cell in $(CELLS); do $(STEP) $(PY) rules/rings.py --require-mim --require-tub build/gds/$$cell.gds || exit 1; done
 
 signoff: netlists gds
 	for cell in $(CELLS); do $(STEP) signoff run signoff/$$cell.toml || exit 1; done
@@ -48,7 +48,7 @@ pending:
 	@cat signoff/pending
 
 test: venv
-	$(MAKE) pytest fresh rings signoff pending
+	$(MAKE) pytest fresh gds rings signoff pending
 
 clean:
 	rm -rf build spec
