@@ -149,3 +149,40 @@ Schematic, from `signoff sim signoff/doubler_stage.toml stage --schematic` on th
 | mos_ff | 6.6 | 9.879 | 9.563 | 0.337 | 89.6 | 3.434 |
 
 The worst device is mp_a (|Vgd|) at every corner, as the hand sizing expects.
+
+Extracted (parasitics "c"), from `signoff run signoff/doubler_stage.toml`, which ended
+SIGNOFF PASS on this sizing and layout. CI repeats this run and prints its table.
+
+| corner | vin (V) | drop (V) | efficiency (%) | vterm max (V) |
+|---|---|---|---|---|
+| mos_tt | 3.3 | 0.414 | 71.7 | 3.403 |
+| mos_tt | 6.6 | 0.414 | 79.5 | 3.403 |
+| mos_ss | 3.3 | 0.464 | 71.5 | 3.415 |
+| mos_ss | 6.6 | 0.464 | 79.4 | 3.415 |
+| mos_ff | 3.3 | 0.374 | 71.7 | 3.394 |
+| mos_ff | 6.6 | 0.374 | 79.5 | 3.394 |
+
+Extraction costs about 13 points of efficiency. The extracted netlist holds 0.22 pF from b1 to
+vss and 0.18 pF from b2 to vss (1.5 % and 1.2 % of a pump bank, against 0.78 % in the hand
+calculation), 57 fF between b1 and b2 and 44 fF between ta and tb, which swing in opposite
+phases and so cost four times their value, 0.1 pF from ta and tb to vss, and 0.14 pF from the
+boost bottom plates to vss. Together they switch about 13.6 pF V^2 per period, 270 uW at
+20 MHz, which is the measured loss beyond the schematic. The hand bottom-plate ratio is about
+half of the extracted one, because the section 2.17 stack leaves out the fringe of each unit
+and the Metal5 straps between units, so the hand loss of 44 uW is low by about a factor of 2.
+This is open as manystage:model:bottom_plate_ratio in signoff/pending. The stage still keeps
+0.1 mW of its 0.5 mW loss budget.
+
+## Layout
+
+![doubler_stage](doubler_stage.png)
+
+The picture is written by `manystage layout doubler_stage` with the GDS. The pump bank (cp1 and
+cp2, 48 units in ABBA columns) sits at the origin inside its ring of dummy units, whose plates are
+shorted and tied to vss. The switch tub with its guard ring is above it on the left, the boost
+bank (cp3 and cp4) with its own dummy ring to its right, and the row of bottom-plate drivers
+below. The cell is 240.0 um wide and 294.6 um tall (70,706 um2, from signoff's LVS).
+
+The rings check (rules/rings.py) finds 52 active units, 46 dummies and one tub on this layout
+and no violation. The three planted faults (no_dummy_ring, no_guard_ring and half_pump_bank)
+each fail their check in `signoff run`.
