@@ -30,7 +30,7 @@ rings:
 	for cell in $(CELLS); do $(STEP) $(PY) rules/rings.py --require-mim --require-tub build/gds/$$cell.gds || exit 1; done
 
 signoff: netlists gds
-	for cell in $(CELLS); do $(STEP) signoff run signoff/$$cell.toml || exit 1; done
+	for cell in $(CELLS); do $(STEP) signoff run signoff/$$cell.toml || exit 1; cat build/signoff/$$cell/spec/table.md; done
 
 run: venv
 	$(MAKE) signoff

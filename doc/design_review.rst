@@ -86,8 +86,8 @@ Findings of the first review
    * - DR-11
      - pump2 sign-off needs about 110 CPU minutes of simulation against about 100 for all of CI.
      - high
-     - doc/budget.md, refilled from measurements, and the levers listed there.
-     - doc/budget.md holds the doubler_stage measurements and the pump2 prediction. CI prints
+     - The simulation budget page, refilled from measurements, and the levers listed there.
+     - The simulation budget page holds the doubler_stage measurements and the pump2 prediction. CI prints
        each step's time. Row manystage:budget:pump2.
    * - DR-12
      - Saving every node of pump2 costs about 200 MB per simulated us.

@@ -353,7 +353,7 @@ def main(argv=None):
     dummies = sum(unit.shorted for unit in result.units)
     print(
         f"rings: {result.cell}: {len(result.units)} MIM units ({len(result.units) - dummies} active, "
-        f"{dummies} dummy), {result.tubs} tubs, {len(result.violations)} violations"
+        f"{dummies} dummy), tubs: {result.tubs}, violations: {len(result.violations)}"
     )
     if not result.units and not result.tubs:
         print("rings: note: no MIM and no tub, so nothing was checked")

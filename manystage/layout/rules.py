@@ -1,6 +1,6 @@
 # SG13G2 layout rules
 
-# Values are in um (areas in um2), from SG13G2_os_layout_rules.pdf Rev. 0.4 of the kit.
+# Values are in um (areas in um2), from the SG13G2 Layout Rules, Rev. 0.4, by section.
 # Where a rule has a thick-oxide variant, that variant is used, because every transistor
 # here is a 3.3 V device under ThickGateOx.
 
