@@ -1,13 +1,12 @@
 # Layout generators
 
-import os
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
 from manystage import kit
 from manystage.errors import InputError
+from manystage.files import replacing
 from manystage.layout import doubler, kit_cells, picture
 
 GENERATORS = {"doubler_stage": doubler.generate}
@@ -38,13 +37,6 @@ def write_gds(layout, top, path):
     options.gds2_write_timestamps = False
     options.gds2_libname = top.name
     options.select_cell(top.cell_index())
-    path = Path(path)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".gds")
-    os.close(handle)
-    try:
+    with replacing(path, ".gds") as temporary:
         layout.write(temporary, options)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-    return path
+    return Path(path)

@@ -1,11 +1,10 @@
 # Layout picture
 
-import os
-import tempfile
 from pathlib import Path
 
 import klayout.lay as lay
 
+from manystage.files import replacing
 from manystage.layout import layers
 
 # layer: (fill colour, frame colour, dither pattern), drawn bottom up
@@ -45,13 +44,6 @@ def write_png(gds, cell_name, path, width=1600, height=1600):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.zoom_fit()
-    path = Path(path)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".png")
-    os.close(handle)
-    try:
+    with replacing(path, ".png") as temporary:
         view.save_image(temporary, width, height)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-    return path
+    return Path(path)
