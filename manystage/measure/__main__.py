@@ -48,8 +48,10 @@ def vterm(arguments):
     waves = terminals.dut_waves(traces, port_nets, subckt.ports, arguments.dut)
     worst = terminals.worst_terminal(devices, waves, traces["time"], windows)
 
+    nets = next(f"{mos.model} d={mos.drain} g={mos.gate} s={mos.source} b={mos.body}"
+                for mos in devices if mos.name == worst.device)
     print(f"worst device {worst.device} |{worst.pair}| {worst.volts:.4f} V at {worst.time * 1e6:.4f} us"
-          f" of {len(devices)} MOS in {len(windows)} windows")
+          f" ({nets}) of {len(devices)} MOS in {len(windows)} windows")
     print(f"{arguments.figure} = {worst.volts:.6g}")
 
 
