@@ -30,6 +30,10 @@ drc 7 s, lvs 1 s). Its six spec runs (three corners at vin 3.3 V and 6.6 V) take
 minutes, so on 2 cores the spec check needs about 3 minutes. The three planted faults took 4 s
 together.
 
+A whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, held to two cores with
+`taskset -c 0,1`) took 236 s on 2026-12-21, of which the sign-off of doubler_stage took 188 s,
+pytest 21 s and the virtual environment most of the rest.
+
 ## pump2 prediction
 
 The prediction scales the measured extracted rate by the number of extracted MOS instances,
