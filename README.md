@@ -56,7 +56,7 @@ manystage/topology.py, from which both views are written.
 
 | path | contents |
 |---|---|
-| sizing/pump2.json | the sizing (by hand for now, see the doubler_stage datasheet) |
+| sizing/pump2.json | the sizing (from the hand equations until `size` is built, see the doubler_stage datasheet) |
 | cells/ | netlists written by `manystage netlist` |
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations, the locked limits copies and the pending list |
