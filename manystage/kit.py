@@ -20,6 +20,11 @@ MOS_CORNER_LIB = "cornerMOShv.lib"
 CAP_CORNER_LIB = "cornerCAP.lib"
 
 
+def um(value):
+    """A length in um written as SPICE and the kit's PCells take it ("2u")."""
+    return f"{value:g}u"
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -2,6 +2,8 @@
 
 import klayout.db as db
 
+from manystage.errors import InputError
+
 from manystage.layout import layers
 from manystage.layout import rules as r
 from manystage.layout.rules import nm
@@ -79,7 +81,7 @@ class Canvas:
             x_pitch = size + space
         y_pitch = size + space
         if columns * rows < minimum:
-            raise ValueError(f"no room for {minimum} cuts of {layer} in {area}")
+            raise InputError(f"no room for {minimum} cuts of {layer} in {area}")
         for i in range(columns):
             for j in range(rows):
                 x = area.left + x0 + i * x_pitch

@@ -9,10 +9,6 @@ from manystage.errors import InputError
 from manystage.layout import layers
 
 
-def _um(value):
-    return f"{value:g}u"
-
-
 def library():
     """The kit's SG13_dev library, registered on first use."""
     found = db.Library.library_by_name(kit.PCELL_LIBRARY)
@@ -49,16 +45,16 @@ class Kit:
         return self.made[key]
 
     def mos(self, model, w, l, ng):
-        return self.cell(self.MODELS[model], w=_um(w), l=_um(l), ng=ng)
+        return self.cell(self.MODELS[model], w=kit.um(w), l=kit.um(l), ng=ng)
 
     def ptap(self, width, length):
-        return self.cell("ptap1", w=_um(width), l=_um(length))
+        return self.cell("ptap1", w=kit.um(width), l=kit.um(length))
 
     def ntap(self, width, length):
-        return self.cell("ntap1", w=_um(width), l=_um(length))
+        return self.cell("ntap1", w=kit.um(width), l=kit.um(length))
 
     def mim(self, width, length):
-        return self.cell("cmim", w=_um(width), l=_um(length))
+        return self.cell("cmim", w=kit.um(width), l=kit.um(length))
 
     def shapes(self, cell, layer):
         """The merged shapes of a kit cell on one layer, in its own coordinates."""

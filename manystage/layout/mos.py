@@ -4,6 +4,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from manystage.errors import InputError
+
 from manystage.layout import layers
 from manystage.layout import rules as r
 from manystage.layout.draw import centred, least_length
@@ -124,7 +126,7 @@ def transistor(canvas, kit, name, model, w, l, ng, x, y, left, right, mirror=Fal
 def tap_gate(canvas, mos, x, metal):
     """Take the gate up to a metal at x, through a Metal2 pad clear of the drain strips."""
     if not mos.gate_free(x, GATE_PAD_W // 2):
-        raise ValueError(f"{mos.name}: a gate via at x={x} would touch a drain strip")
+        raise InputError(f"{mos.name}: a gate via at x={x} would touch a drain strip")
     centre = mos.gate.center().y
     pad = centred(x, centre, GATE_PAD_W, GATE_PAD_H)
     canvas.rect(layers.METAL2, pad)

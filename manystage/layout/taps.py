@@ -2,6 +2,8 @@
 
 import klayout.db as db
 
+from manystage.errors import InputError
+
 from manystage.layout import layers
 from manystage.layout import rules as r
 from manystage.layout.rules import nm
@@ -33,7 +35,7 @@ def ring(canvas, kit, kind, outer, width):
     """A closed ring of taps inside the outer box, in four strips joined at the corners."""
     inner = outer.enlarged(-width, -width)
     if inner.empty() or inner.width() <= 0 or inner.height() <= 0:
-        raise ValueError(f"a tap ring of width {width} does not fit in {outer}")
+        raise InputError(f"a tap ring of width {width} does not fit in {outer}")
     strip(canvas, kit, kind, db.Box(outer.left, outer.bottom, outer.right, inner.bottom))
     strip(canvas, kit, kind, db.Box(outer.left, inner.top, outer.right, outer.top))
 

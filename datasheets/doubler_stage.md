@@ -72,7 +72,9 @@ swings below IN by the droop I / (2 f C) until mn_a turns on. At that moment tb 
 pushed to IN + VDD, and mp_a sees |Vgd| = VDD + I / (2 f C), clamped near 0.3 V above VDD by
 mn_a's drain junction. The droop must stay well below the 0.33 V between the supply and the
 3.63 V limit. At 16 units per bank the stage bench gave 3.55 V at mos_ss, at 24 units 3.46 V
-and at 32 units 3.42 V (schematic, vin 3.3 V, 200 uA). 24 units keep 0.17 V of margin at a
+and at 32 units 3.42 V. These came from schematic runs of benches/stage.sp through
+manystage.sim.ngspice on 2026-12-21 (vin 3.3 V, 200 uA), with only the unit count of cp1 and cp2
+changed. The script that set the counts was not kept. 24 units keep 0.17 V of margin at a
 third less area than 32.
 
 The figures below are at mos_ss with cap_bcs, 200 uA and 20 MHz, with VDD = 3.3 V. They are
@@ -162,7 +164,8 @@ SIGNOFF PASS on this sizing and layout. CI repeats this run and prints its table
 | mos_ff | 3.3 | 0.374 | 71.7 | 3.394 |
 | mos_ff | 6.6 | 0.374 | 79.5 | 3.394 |
 
-Extraction costs about 13 points of efficiency. The extracted netlist holds 0.22 pF from b1 to
+Extraction costs about 13 points of efficiency. The extracted netlist of that run (the same as
+`signoff extract signoff/doubler_stage.toml` writes) holds 0.22 pF from b1 to
 vss and 0.18 pF from b2 to vss (1.5 % and 1.2 % of a pump bank, against 0.78 % in the hand
 calculation), 57 fF between b1 and b2 and 44 fF between ta and tb, which swing in opposite
 phases and so cost four times their value, 0.1 pF from ta and tb to vss, and 0.14 pF from the
