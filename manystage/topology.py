@@ -74,7 +74,38 @@ def doubler_stage():
     return Cell("doubler_stage", ports, switches + drivers, banks)
 
 
-CELLS = {"doubler_stage": doubler_stage}
+def spdt():
+    # 3.3 V set-reset latch: q is high after a set pulse and low after a reset pulse
+    memory = (
+        Mos("mn_set", NMOS, "qb", "set", "vss", "vss"),
+        Mos("mn_reset", NMOS, "q", "reset", "vss", "vss"),
+        Mos("mp_q", PMOS, "q", "qb", "vdd", "vdd"),
+        Mos("mn_q", NMOS, "q", "qb", "vss", "vss"),
+        Mos("mp_qb", PMOS, "qb", "q", "vdd", "vdd"),
+        Mos("mn_qb", NMOS, "qb", "q", "vss", "vss"),
+    )
+    latch = (
+        Mos("mp_h", PMOS, "h", "x", "vh", "vh"),
+        Mos("mp_x", PMOS, "x", "h", "vh", "vh"),
+        Mos("mn_h", NMOS, "h", "x", "vl", "vl"),
+        Mos("mn_x", NMOS, "x", "h", "vl", "vl"),
+    )
+    nodes = ("h", "s1", "s2", "s3", "s4", "vl")
+    string = tuple(Mos(f"mn_s{index + 1}", NMOS, top, top, bottom, "vl")
+                   for index, (top, bottom) in enumerate(zip(nodes, nodes[1:])))
+    output = (
+        Mos("mp_o", PMOS, "out", "x", "vh", "vh"),
+        Mos("mn_o", NMOS, "out", "x", "vl", "vl"),
+    )
+    banks = (
+        Bank("cp", "h", "q"),
+        Bank("cq", "x", "qb"),
+    )
+    ports = ("set", "reset", "vh", "vl", "out", "vdd", "vss")
+    return Cell("spdt", ports, memory + latch + string + output, banks)
+
+
+CELLS = {"doubler_stage": doubler_stage, "spdt": spdt}
 
 
 def cell(name):

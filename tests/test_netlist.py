@@ -55,7 +55,7 @@ def test_missing_device_is_refused(tmp_path):
 def test_unknown_cell():
     result = run_cli("layout", "nocell")
     assert result.returncode == 2
-    assert result.stderr.strip() == "manystage layout: unknown cell nocell (cells: doubler_stage)"
+    assert result.stderr.strip() == "manystage layout: unknown cell nocell (cells: doubler_stage, spdt)"
 
 
 def test_wrong_kit_name():

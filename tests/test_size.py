@@ -186,7 +186,7 @@ def test_sizing_the_layout_cannot_draw_is_refused(monkeypatch):
         devices[name] = dict(devices[name], w_um=0.75, ng=1)
     monkeypatch.setattr(optimise, "search", lambda goal: (data, np.zeros(len(optimise.CONSTRAINTS)), 1))
     from manystage import cli
-    with pytest.raises(InputError, match="the layout cannot draw the optimiser's sizing: b3"):
+    with pytest.raises(InputError, match="the layout cannot draw the sizing of doubler_stage: b3"):
         command.run(cli.parser().parse_args(["size", "--out", "/nonexistent/pump2.json"]))
 
 

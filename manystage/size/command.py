@@ -10,7 +10,7 @@ from pathlib import Path
 from manystage import kit, netlist, sizing, units
 from manystage.errors import InputError
 from manystage.files import write_atomic
-from manystage.size import compare, optimise, report
+from manystage.size import compare, optimise, report, spdt
 
 RELEASED_STAGES = (1, 2)
 COMPARE_PATH = Path("sizing/ngspice_ss.json")
@@ -36,23 +36,27 @@ def command_line(arguments):
 
 def sizing_text(found, line, inputs):
     """The sizing file, one device or bank a line so that a diff reads well."""
-    cell = found["cells"]["doubler_stage"]
-    devices = ",\n".join(f'        {json.dumps(name)}: {json.dumps(entry)}' for name, entry in cell["devices"].items())
-    banks = ",\n".join(f'        {json.dumps(name)}: {json.dumps(entry)}' for name, entry in cell["banks"].items())
+    cells = []
+    for name, cell in found["cells"].items():
+        devices = ",\n".join(f'        {json.dumps(device)}: {json.dumps(entry)}' for device, entry in cell["devices"].items())
+        banks = ",\n".join(f'        {json.dumps(bank)}: {json.dumps(entry)}' for bank, entry in cell["banks"].items())
+        cells.append(
+            f'    {json.dumps(name)}: {{\n'
+            '      "devices": {\n'
+            f"{devices}\n"
+            "      },\n"
+            '      "banks": {\n'
+            f"{banks}\n"
+            "      }\n"
+            "    }"
+        )
     return (
         "{\n"
         f'  "generated": {json.dumps(f"by {line}; do not edit")},\n'
         f'  "inputs": {json.dumps(inputs)},\n'
         f'  "unit_cap": {json.dumps(found["unit_cap"])},\n'
         '  "cells": {\n'
-        '    "doubler_stage": {\n'
-        '      "devices": {\n'
-        f"{devices}\n"
-        "      },\n"
-        '      "banks": {\n'
-        f"{banks}\n"
-        "      }\n"
-        "    }\n"
+        + ",\n".join(cells) + "\n"
         "  }\n"
         "}\n"
     )
@@ -72,16 +76,19 @@ def run(arguments):
     print(f"size: searching at mos_ss with cap_bcs, vin {vin:g} V, {iload * 1e6:g} uA, {fclk / 1e6:g} MHz", flush=True)
     found, margins, evaluations = optimise.search(goal)
     print(f"size: {evaluations} sizings evaluated, area {optimise.area_um2(found):.0f} um2", flush=True)
+    found["cells"]["spdt"] = spdt.sizing()
+    print("size: spdt from fixed rules", flush=True)
 
     # refuse what the layout cannot draw
     from manystage import layout
 
     sizing.check(found, "the optimiser's sizing")
-    try:
-        layout.draw_cell("doubler_stage", found)
-    except InputError as err:
-        raise InputError(f"the layout cannot draw the optimiser's sizing: {err}") from None
-    print("size: the layout draws this sizing", flush=True)
+    for name in found["cells"]:
+        try:
+            layout.draw_cell(name, found)
+        except InputError as err:
+            raise InputError(f"the layout cannot draw the sizing of {name}: {err}") from None
+    print(f"size: the layout draws {' and '.join(found['cells'])}", flush=True)
 
     # render the sizing and its netlists
     out = Path(arguments.out)

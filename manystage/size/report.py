@@ -4,7 +4,7 @@ from dataclasses import replace
 
 from manystage import spec
 from manystage.model import hand
-from manystage.size import optimise
+from manystage.size import optimise, spdt
 
 RULES = {
     "mn_a": "searched", "mp_a": "searched", "mn_d1b": "searched", "mp_d1b": "searched",
@@ -113,6 +113,22 @@ def render(data, goal, margins, stages, compared, line):
     out += _table(("bank", "units", "at mos_ss with cap_bcs"), rows)
     out += ["", f"The boost banks lift the NMOS gates by at least {optimise.BOOST_SHARE:g} VDD. "
             f"The area of plates and device outlines is {optimise.area_um2(data):.0f} um2.", ""]
+
+    # spdt
+    if "spdt" in data["cells"]:
+        switch = data["cells"]["spdt"]
+        out += ["## SPDT", "",
+                "The SPDT is sized by fixed rules, one a device, checked by simulation at mos_tt, mos_ss and "
+                "mos_ff and in mismatch (see the SPDT datasheet). Each coupling capacitor is one unit cap.", ""]
+        rows = [(name, f"{entry['w_um']:g}", f"{entry['l_um']:g}", entry["ng"], entry["group"], spdt.rule(name))
+                for name, entry in switch["devices"].items()]
+        out += _table(("device", "W (um)", "L (um)", "fingers", "group", "rule"), rows)
+        out += [""]
+        rows = [(name, f"{entry['units']} x {unit['w_um']:g} x {unit['l_um']:g} um",
+                 f"{entry['units'] * hand.unit_cap(unit['w_um'], unit['l_um'], point.process) * 1e15:.0f} fF")
+                for name, entry in switch["banks"].items()]
+        out += _table(("capacitor", "size", "at mos_ss with cap_bcs"), rows)
+        out += [""]
 
     # pump
     out += ["## Pump", ""]

@@ -77,6 +77,35 @@ Every bank is made of 20 x 20 um cap_cmim units.
 
 The boost banks lift the NMOS gates by at least 0.9 VDD. The area of plates and device outlines is 27533 um2.
 
+## SPDT
+
+The SPDT is sized by fixed rules, one a device, checked by simulation at mos_tt, mos_ss and mos_ff and in mismatch (see the SPDT datasheet). Each coupling capacitor is one unit cap.
+
+| device | W (um) | L (um) | fingers | group | rule |
+|---|---|---|---|---|---|
+| mn_set | 4 | 0.6 | 2 | 3v3 | overpowers mp_qb by about 10 to 1, so a set pulse flips the 3.3 V latch |
+| mn_reset | 4 | 0.6 | 2 | 3v3 | as mn_set, against mp_q |
+| mp_q | 2 | 0.5 | 1 | 3v3 | drives cp's plate up within about 1 ns |
+| mn_q | 1 | 0.6 | 1 | 3v3 | holds q low between pulses |
+| mp_qb | 2 | 0.5 | 1 | 3v3 | as mp_q, for cq's plate |
+| mn_qb | 1 | 0.6 | 1 | 3v3 | as mn_q |
+| mp_h | 0.3 | 20 | 1 | tub | weaker than the string at a span of about 5.5 V, so a growing span pulls h down |
+| mp_x | 4 | 0.5 | 2 | tub | with mn_x, puts the trip of h about 1 V under V_H |
+| mn_h | 0.3 | 5 | 1 | tub | lets a kick on h stand long enough to turn mp_x off |
+| mn_x | 0.3 | 10 | 1 | tub | about 1/270 of mp_x in W/L |
+| mn_s1 | 6 | 0.6 | 3 | tub | diode string, tens of nA at a 3.3 V span at mos_ff |
+| mn_s2 | 6 | 0.6 | 3 | tub | as mn_s1 |
+| mn_s3 | 6 | 0.6 | 3 | tub | as mn_s1 |
+| mn_s4 | 6 | 0.6 | 3 | tub | as mn_s1 |
+| mn_s5 | 6 | 0.6 | 3 | tub | as mn_s1 |
+| mp_o | 4 | 0.5 | 2 | tub | drives a bypass gate of about 130 fF to V_H within 10 ns |
+| mn_o | 2 | 0.6 | 1 | tub | drives the bypass gate to V_L within 10 ns |
+
+| capacitor | size | at mos_ss with cap_bcs |
+|---|---|---|
+| cp | 1 x 20 x 20 um | 543 fF |
+| cq | 1 x 20 x 20 um | 543 fF |
+
 ## Pump
 
 2 stage(s) in series, by the plan's equations, without the select logic, clocks or SPDTs:
