@@ -11,6 +11,7 @@ from manystage.errors import InputError
 from manystage.layout import bank, draw, kit_cells, layers
 
 CELL = "doubler_stage"
+SPDT = "spdt"
 SIZING = ROOT / "sizing" / "pump2.json"
 
 spec = importlib.util.spec_from_file_location("rings", ROOT / "rules" / "rings.py")
@@ -18,31 +19,37 @@ rings = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(rings)
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds")
-    print(f"layout: building {CELL} into {out}")
-    path = layout.build(CELL, sizing.load(SIZING), out)
+def build(tmp_path_factory, name):
+    out = tmp_path_factory.mktemp(name)
+    print(f"layout: building {name} into {out}")
+    path = layout.build(name, sizing.load(SIZING), out)
     print(f"layout: wrote {path.name}, {path.stat().st_size} bytes")
     return path
 
 
-def read(path):
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    return build(tmp_path_factory, CELL)
+
+
+@pytest.fixture(scope="module")
+def built_spdt(tmp_path_factory):
+    return build(tmp_path_factory, SPDT)
+
+
+@pytest.fixture(scope="module", params=[CELL, SPDT])
+def each_built(request, tmp_path_factory):
+    return request.param, build(tmp_path_factory, request.param)
+
+
+def read(path, name=CELL):
     found = db.Layout()
     found.read(str(path))
-    return found, found.cell(CELL)
+    return found, found.cell(name)
 
 
-def test_build_writes_gds_and_picture(built):
-    assert built.is_file()
-    assert built.with_suffix(".png").is_file()
-    leftovers = [path.name for path in built.parent.iterdir() if path.name.startswith(".")]
-    print(f"layout: files {sorted(path.name for path in built.parent.iterdir())}")
-    assert leftovers == []
-
-
-def test_every_port_is_labelled_on_its_metal(built):
-    found, top = read(built)
+def check_labels(path, name):
+    found, top = read(path, name)
     labels = {}
     for index in found.layer_indexes():
         info = found.get_info(index)
@@ -51,7 +58,7 @@ def test_every_port_is_labelled_on_its_metal(built):
                 labels[shape.text.string] = (info.layer, info.datatype, shape.text.x, shape.text.y)
     print(f"layout: labels {sorted(labels)}")
     metals = {number for number, _ in layers.METALS}
-    for port in topology.cell(CELL).ports:
+    for port in topology.cell(name).ports:
         assert port in labels, f"no label for port {port}"
         number, datatype, x, y = labels[port]
         assert number in metals and datatype == layers.LABEL
@@ -59,10 +66,24 @@ def test_every_port_is_labelled_on_its_metal(built):
         assert metal.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count() == 1, f"{port} is not on metal"
 
 
-def test_same_sizing_gives_same_bytes(built, tmp_path):
-    again = layout.build(CELL, sizing.load(SIZING), tmp_path)
-    print(f"layout: second build {again.stat().st_size} bytes")
-    assert again.read_bytes() == built.read_bytes()
+def test_build_writes_gds_and_picture(each_built):
+    _, built = each_built
+    assert built.is_file()
+    assert built.with_suffix(".png").is_file()
+    leftovers = [path.name for path in built.parent.iterdir() if path.name.startswith(".")]
+    print(f"layout: files {sorted(path.name for path in built.parent.iterdir())}")
+    assert leftovers == []
+
+
+def test_every_port_is_labelled_on_its_metal(each_built):
+    check_labels(each_built[1], each_built[0])
+
+
+def test_same_sizing_gives_same_bytes(each_built, tmp_path):
+    name, path = each_built
+    again = layout.build(name, sizing.load(SIZING), tmp_path)
+    print(f"layout: second build of {name}, {again.stat().st_size} bytes")
+    assert again.read_bytes() == path.read_bytes()
 
 
 def test_unknown_cell_raises_input_error(tmp_path):
@@ -98,3 +119,33 @@ def test_pump_bank_is_common_centroid():
         centres = bank.centroid(placed.units, "A"), bank.centroid(placed.units, "B")
         print(f"layout: {a}/{b} in {placed.rows} rows of {len(placed.columns)} columns, centroids {centres}")
         assert centres[0] == centres[1]
+
+
+def test_spdt_has_one_active_unit_per_coupling_capacitor(built_spdt):
+    found, top = read(built_spdt, SPDT)
+    result = rings.survey(found, top, require_mim=True, require_tub=True)
+    for violation in result.violations:
+        print(violation)
+    active = [unit for unit in result.units if not unit.shorted]
+    unit = sizing.load(SIZING)["unit_cap"]
+    sized = sizing.load(SIZING)["cells"][SPDT]["banks"]
+    print(f"layout: {len(active)} active units, {len(result.units) - len(active)} dummies, {result.tubs} tubs")
+    assert result.violations == []
+    assert sorted(sized) == ["cp", "cq"]
+    assert all(entry["units"] == 1 for entry in sized.values())
+    assert len(active) == 2
+    assert len(result.units) == 12
+    for one in active:
+        print(f"layout: active unit {one.box}")
+        assert (one.box.width(), one.box.height()) == (unit["w_um"] * 1000, unit["l_um"] * 1000)
+    assert active[0].box.bottom == active[1].box.bottom
+    assert result.tubs == 1
+
+
+def test_spdt_refuses_a_capacitor_of_two_units(tmp_path):
+    wide = sizing.load(SIZING)
+    wide["cells"][SPDT]["banks"]["cp"]["units"] = 2
+    with pytest.raises(InputError) as caught:
+        layout.build(SPDT, wide, tmp_path)
+    print(f"layout: {caught.value}")
+    assert "single units" in str(caught.value)

@@ -7,9 +7,9 @@ import klayout.db as db
 from manystage import kit
 from manystage.errors import InputError
 from manystage.files import replacing
-from manystage.layout import doubler, kit_cells, picture
+from manystage.layout import doubler, kit_cells, picture, spdt
 
-GENERATORS = {"doubler_stage": doubler.generate}
+GENERATORS = {"doubler_stage": doubler.generate, "spdt": spdt.generate}
 
 
 def draw_cell(cell_name, sizing):

@@ -102,14 +102,24 @@ def centroid(units, net):
     return (sum(x for x, _ in mine) / len(mine), sum(y for _, y in mine) / len(mine))
 
 
-def bank(canvas, kit, unit_w, unit_l, nets, counts, rows=None, far=("B", "B")):
-    """Draw two banks of unit cap_cmim as one common-centroid array with its buses.
+@dataclass(frozen=True)
+class Plates:
+    """One unit as the arrays draw it, in nm."""
 
-    nets maps "A" and "B" to (top net, bottom net), and counts gives each one's units.
-    far names which of A and B takes the far (Metal4) bus on the top side and on the
-    bottom side; the other takes the near one (Metal3). Rows default to the squarest
-    common-centroid array. The dummy ring is left to dummy_ring().
-    """
+    width: int
+    height: int
+    inset: int  # TopMetal1 inside the MIM
+    island_bottom: int  # islands and the end of the top plates, above the highest active MIM
+    tm1_end: int
+    row_gap: int
+
+    @property
+    def pitch(self):
+        return self.width + GAP, self.height + self.row_gap
+
+
+def plates(kit, unit_w, unit_l):
+    """The unit's plates and the row gap that can hold the islands taking the top plates down."""
     mim = kit.mim(unit_w, unit_l)
     plate = kit.shapes(mim, layers.MIM).bbox()
     top_plate = kit.shapes(mim, layers.TOPMETAL1).bbox()
@@ -118,13 +128,55 @@ def bank(canvas, kit, unit_w, unit_l, nets, counts, rows=None, far=("B", "B")):
     enclosure = nm(r.MIM_C)
     if width + 2 * enclosure > nm(r.SLT_C):
         raise InputError(f"a {unit_w:g} um unit needs slits in its Metal5 (Slt.c), which the banks do not draw")
-
-    # pitches: every row gap can hold the islands that take the top plates down
     island_bottom = enclosure + nm(r.MN_F)
     tm1_end = island_bottom + ISLAND - nm(r.TV1_C) + nm(r.TV1_D)
     row_gap = max(GAP, tm1_end + nm(r.MIM_E), tm1_end + nm(r.TM1_B) - inset,
                   island_bottom + ISLAND + nm(r.MN_F) + enclosure)
-    pitch_x, pitch_y = width + GAP, height + row_gap
+    return Plates(width, height, inset, island_bottom, tm1_end, row_gap)
+
+
+def join_column(canvas, unit, column, pitch_y, active_top):
+    """Join the plates of a column whose first unit sits one pitch up.
+
+    Returns the Metal4 strap under the column, from the array's bottom edge, which is left
+    undrawn, and the island its top plates come down to.
+    """
+    enclosure = nm(r.MIM_C)
+    width, inset = unit.width, unit.inset
+    first = pitch_y
+    last = column.units * pitch_y + unit.height
+    canvas.rect(layers.METAL5, db.Box(column.x - enclosure, first - enclosure, column.x + width + enclosure, last + enclosure))
+    centre = column.x + width // 2
+    strap = db.Box(centre - STRAP // 2, 0, centre + STRAP // 2, last)
+
+    # drop the bottom plate to a Metal4 strap under the column
+    for row in range(column.units):
+        y = (row + 1) * pitch_y
+        canvas.cuts(layers.VIA4, db.Box(strap.left, y + UNIT_VIAS[0], strap.right, y + UNIT_VIAS[1]), r.VN_C1)
+
+    # drop the top plate through the top gap to an island
+    island = db.Box(column.x + inset, active_top + unit.island_bottom, column.x + width - inset,
+                    active_top + unit.island_bottom + ISLAND)
+    canvas.rect(layers.TOPMETAL1, db.Box(column.x + inset, first + inset, column.x + width - inset, active_top + unit.tm1_end))
+    canvas.rect(layers.METAL5, island)
+    canvas.cuts(layers.TOPVIA1, island, r.TV1_C)
+    canvas.cuts(layers.VIA4, db.Box(strap.left, island.bottom, strap.right, island.top), r.VN_C1)
+    return strap, island
+
+
+def bank(canvas, kit, unit_w, unit_l, nets, counts, rows=None, far=("B", "B")):
+    """Draw two banks of unit cap_cmim as one common-centroid array with its buses.
+
+    nets maps "A" and "B" to (top net, bottom net), and counts gives each one's units.
+    far names which of A and B takes the far (Metal4) bus on the top side and on the
+    bottom side; the other takes the near one (Metal3). Rows default to the squarest
+    common-centroid array. The dummy ring is left to dummy_ring().
+    """
+    unit = plates(kit, unit_w, unit_l)
+    mim = kit.mim(unit_w, unit_l)
+    plate = kit.shapes(mim, layers.MIM).bbox()
+    height = unit.height
+    pitch_x, pitch_y = unit.pitch
     rows = rows or best_rows(counts["A"], counts["B"], pitch_x, pitch_y)
     columns = arrange(counts["A"], counts["B"], rows)
 
@@ -137,29 +189,13 @@ def bank(canvas, kit, unit_w, unit_l, nets, counts, rows=None, far=("B", "B")):
             canvas.place(mim, column.x - plate.left, y - plate.bottom)
             units.append((column.x, y, column.net))
     active_top = rows * pitch_y + height
-    array = db.Box(0, 0, (len(columns) + 2) * pitch_x - GAP, active_top + row_gap + height)
+    array = db.Box(0, 0, (len(columns) + 2) * pitch_x - GAP, active_top + unit.row_gap + height)
 
     # join the plates of each column
     straps = {}
     for column in columns:
-        first = pitch_y
-        last = column.units * pitch_y + height
-        canvas.rect(layers.METAL5, db.Box(column.x - enclosure, first - enclosure, column.x + width + enclosure, last + enclosure))
-        centre = column.x + width // 2
-        strap = db.Box(centre - STRAP // 2, 0, centre + STRAP // 2, last)
-
-        # drop the bottom plate to a Metal4 strap under the column
-        for row in range(column.units):
-            y = (row + 1) * pitch_y
-            canvas.cuts(layers.VIA4, db.Box(strap.left, y + UNIT_VIAS[0], strap.right, y + UNIT_VIAS[1]), r.VN_C1)
-
-        # drop the top plate through the top gap to an island
-        island = db.Box(column.x + inset, active_top + island_bottom, column.x + width - inset, active_top + island_bottom + ISLAND)
-        canvas.rect(layers.TOPMETAL1, db.Box(column.x + inset, first + inset, column.x + width - inset, active_top + tm1_end))
-        canvas.rect(layers.METAL5, island)
-        canvas.cuts(layers.TOPVIA1, island, r.TV1_C)
-        canvas.cuts(layers.VIA4, db.Box(centre - STRAP // 2, island.bottom, centre + STRAP // 2, island.top), r.VN_C1)
-        straps[column.x] = (strap, db.Box(centre - STRAP // 2, island.bottom, centre + STRAP // 2, array.top))
+        strap, island = join_column(canvas, unit, column, pitch_y, active_top)
+        straps[column.x] = (strap, db.Box(strap.left, island.bottom, strap.right, array.top))
 
     # gather the columns on buses north and south of the array
     top, bottom = {}, {}

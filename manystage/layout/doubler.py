@@ -25,15 +25,6 @@ PUMP = ("cp1", "cp2")
 BOOST = ("cp3", "cp4")
 
 
-def _device(transistor, sized):
-    entry = sized["devices"][transistor.name]
-    return mos.Device(transistor.name, transistor.model, entry["w_um"], entry["l_um"], entry["ng"])
-
-
-def _place(canvas, block, shift):
-    canvas.cell.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(shift)))
-
-
 def _chains(cell, sized):
     """Inverter chains of the drivers, each from a port to a bottom plate, by input name."""
     drivers = [m for m in cell.devices if sized["devices"][m.name]["group"] == "3v3"]
@@ -42,7 +33,7 @@ def _chains(cell, sized):
         twin = [p for p in drivers if p.model == topology.PMOS and p.drain == n.drain and p.gate == n.gate]
         if len(twin) != 1 or n.source != "vss" or twin[0].source != "vdd":
             raise InputError(f"{cell.name}: {n.name} is not one half of an inverter between vdd and vss")
-        inverters.append(driver.Inverter(_device(n, sized), _device(twin[0], sized), n.gate, n.drain))
+        inverters.append(driver.Inverter(mos.sized(n, sized), mos.sized(twin[0], sized), n.gate, n.drain))
     by_input = {inverter.input: inverter for inverter in inverters}
     chains = []
     for first in sorted((i for i in inverters if i.input in cell.ports), key=lambda i: i.input):
@@ -51,21 +42,6 @@ def _chains(cell, sized):
             chain.append(by_input[chain[-1].output])
         chains.append(chain)
     return chains
-
-
-def _wire_columns(nets, devices, left, right):
-    """An x for each net's Metal3 wire in the tub, clear of drain strips where it meets a gate."""
-    found = {}
-    edge = left
-    for net, (width, gates) in sorted(nets.items()):
-        x = r.snap(edge + width // 2, up=True)
-        while not all(devices[name].gate_free(x, mos.GATE_PAD_W // 2) for name in gates):
-            x += nm(r.GRID)
-            if x + width // 2 > right:
-                raise InputError(f"the tub has no room for the wire of {net}")
-        found[net] = x
-        edge = x + width // 2 + nm(r.MN_E) + mos.GATE_PAD_W // 2
-    return found
 
 
 def generate(layout, kit, sizing, name="doubler_stage"):
@@ -95,21 +71,21 @@ def generate(layout, kit, sizing, name="doubler_stage"):
         if m.source != well or m.body != well:
             raise InputError(f"{name}: {m.name} must have source and body on {well} to sit in the tub")
     tub_cell = block("tub")
-    nmos = [_device(m, sized) for m in switches if m.model == topology.NMOS]
-    pmos = [_device(m, sized) for m in switches if m.model == topology.PMOS]
+    nmos = [mos.sized(m, sized) for m in switches if m.model == topology.NMOS]
+    pmos = [mos.sized(m, sized) for m in switches if m.model == topology.PMOS]
     local_tub = tub.tub(tub_cell, kit, nmos, pmos)
 
     # place the pump bank at the origin, the tub and boost bank above it
     pump_cell, pump = arrays["pump"]
     boost_cell, local_boost = arrays["boost"]
-    _place(canvas, pump_cell, db.Vector(0, 0))
+    canvas.insert(pump_cell, db.Vector(0, 0))
     pump_top = max(box.top for _, box in pump.top.values())
     tub_shift = db.Vector(pump.array.left - local_tub.guard.left, pump_top + CHANNEL - local_tub.guard.bottom)
-    _place(canvas, tub_cell, tub_shift)
+    canvas.insert(tub_cell, tub_shift)
     switch_tub = local_tub.moved(tub_shift)
     boost_bottom = min(box.bottom for _, box in local_boost.bottom.values())
     boost_shift = db.Vector(switch_tub.guard.right + BLOCK_GAP - local_boost.array.left, switch_tub.guard.bottom - boost_bottom)
-    _place(canvas, boost_cell, boost_shift)
+    canvas.insert(boost_cell, boost_shift)
     boost = local_boost.moved(boost_shift)
 
     # draw the drivers below the pump bank, the boost drivers east of it
@@ -127,7 +103,7 @@ def generate(layout, kit, sizing, name="doubler_stage"):
     local_row = driver.row(driver_cell, kit, chains, starts, metals, trunk_left, x)
     pump_bottom = min(box.bottom for _, box in pump.bottom.values())
     row_shift = db.Vector(0, pump_bottom - CHANNEL - local_row.outline.top)
-    _place(canvas, driver_cell, row_shift)
+    canvas.insert(driver_cell, row_shift)
     drivers = local_row.moved(row_shift)
 
     # route the tub: one Metal3 wire per net, with taps where it meets its terminals
@@ -137,7 +113,7 @@ def generate(layout, kit, sizing, name="doubler_stage"):
             taps_of.setdefault(net, []).append((m.name, terminal))
     widths = {net: PUMP_WIRE if net in pump.top else GATE_WIRE for net in taps_of}
     nets = {net: (widths[net], [n for n, t in found if t == "gate"]) for net, found in taps_of.items()}
-    columns = _wire_columns(nets, switch_tub.devices, switch_tub.left, switch_tub.right)
+    columns = tub.wire_columns(nets, switch_tub.devices, switch_tub.left, switch_tub.right, mos.GATE_PAD_W // 2)
     for net, x in columns.items():
         width = widths[net]
         ys = []

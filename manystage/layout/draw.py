@@ -68,6 +68,10 @@ class Canvas:
         """Place a kit cell with its origin at (x, y)."""
         self.cell.insert(db.CellInstArray(device.cell_index(), db.Trans(db.Vector(x, y))))
 
+    def insert(self, block, shift):
+        """Place another canvas's cell, moved by a vector."""
+        self.cell.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(shift)))
+
     def cuts(self, layer, area, enclosure=0, minimum=1):
         """Fill a box with cuts kept the enclosure inside it; returns how many were drawn."""
         size, space, wide_space, _, _ = (nm(value) for value in CUTS[layer])

@@ -64,6 +64,12 @@ class Mos:
         return all(abs(x - strip) >= reach for strip in self.drains)
 
 
+def sized(transistor, sizing_cell):
+    """The Device of a topology transistor at its size in one cell's sizing."""
+    entry = sizing_cell["devices"][transistor.name]
+    return Device(transistor.name, transistor.model, entry["w_um"], entry["l_um"], entry["ng"])
+
+
 def activ_size(kit, model, w, l, ng):
     activ = kit.activ(kit.mos(model, w, l, ng))
     return activ.width(), activ.height()
@@ -103,10 +109,12 @@ def transistor(canvas, kit, name, model, w, l, ng, x, y, left, right, mirror=Fal
     # widen the drains and take them up to the drain bar on Metal2
     drain_bar = draw(layers.METAL2, db.Box(left, height + DRAIN_BAR_BOTTOM, right, height + DRAIN_BAR_TOP))
     strips = []
+    # A narrow finger's drain column is widened further to reach the Metal1 area (M1.d).
+    metal1_width = max(DRAIN_COLUMN, least_length(r.M1_D, height))
     for column in columns[1::2]:
         middle = column.center().x
         half = DRAIN_COLUMN // 2
-        metal1 = draw(layers.METAL1, db.Box(middle - half, 0, middle - half + DRAIN_COLUMN, height))
+        metal1 = draw(layers.METAL1, db.Box(middle - metal1_width // 2, 0, middle - metal1_width // 2 + metal1_width, height))
         canvas.cuts(layers.VIA1, metal1, r.V1_C1)
         draw(layers.METAL2, db.Box(middle - half, 0, middle - half + DRAIN_COLUMN, height + DRAIN_BAR_TOP))
         strips.append(x + middle)

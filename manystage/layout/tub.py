@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from manystage.errors import InputError
+
 from manystage.layout import layers, mos, taps
 from manystage.layout import rules as r
 from manystage.layout.rules import nm
@@ -29,16 +31,36 @@ class Tub:
                    self.ring.moved(v), self.guard.moved(v), self.left + v.x, self.right + v.x)
 
 
+def wire_columns(nets, devices, left, right, gap=0):
+    """An x for each net's Metal3 wire over the tub, clear of drain strips where it meets a gate.
+
+    nets maps each net to its wire width and the devices whose gates it taps; gap is room added
+    after each wire beyond the metal spacing.
+    """
+    found = {}
+    edge = left
+    for net, (width, gates) in sorted(nets.items()):
+        x = r.snap(edge + width // 2, up=True)
+        while not all(devices[name].gate_free(x, mos.GATE_PAD_W // 2) for name in gates):
+            x += nm(r.GRID)
+        if x + width // 2 > right:
+            raise InputError(f"the tub has no room for the wire of {net}")
+        found[net] = x
+        edge = x + width // 2 + nm(r.MN_E) + gap
+    return found
+
+
 def _activ(kit, device):
     return kit.activ(kit.mos(device.model, device.w, device.l, device.ng))
 
 
-def tub(canvas, kit, nmos, pmos, east=0):
+def tub(canvas, kit, nmos, pmos, east=0, apart=()):
     """Stack the NMOS (bottom up) in an isolated PWell and the PMOS above them in the NWell.
 
     The NWell and nBuLay form one tub, tied through an ntap ring; the PWell inside is tied
     by a ptap strip on its west side, and a substrate ring guards the whole. The bars of
-    every transistor span the same columns; east adds room beyond the widest activ.
+    every transistor span the same columns; east adds room beyond the widest activ. The
+    source bars of the NMOS named in apart stop short of the PWell tap.
     """
     widest = max(_activ(kit, device).width() for device in (*nmos, *pmos))
 
@@ -64,8 +86,9 @@ def tub(canvas, kit, nmos, pmos, east=0):
         activ_bottom = y + mos.SOURCE_BAR + mos.SOURCE_GAP
         if not devices:
             activ_bottom = max(activ_bottom, inner_bottom + nm(r.NW_D1))
+        source = (left, right) if device.name in apart else (tap_left, right)
         placed = mos.transistor(canvas, kit, device.name, device.model, device.w, device.l, device.ng,
-                                0, activ_bottom, left, right, source=(tap_left, right))
+                                0, activ_bottom, left, right, source=source)
         devices[device.name] = placed
         y = placed.footprint.top + ROW_GAP
     top_nmos = max(devices[d.name].activ.top for d in nmos)
@@ -83,7 +106,7 @@ def tub(canvas, kit, nmos, pmos, east=0):
 
     # draw the PWell tap
     bulk = taps.strip(canvas, kit, "p", db.Box(tap_left, inner_bottom + nm(r.NW_F1), tap_right, well_bottom - nm(r.NW_F1)))
-    sources = [devices[d.name].source for d in nmos]
+    sources = [devices[d.name].source for d in nmos if d.name not in apart]
     spine = db.Box(tap_left, min(b.bottom for b in sources), tap_right, max(bulk.top, max(b.top for b in sources)))
     canvas.rect(layers.METAL1, spine)
 
