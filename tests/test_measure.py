@@ -241,7 +241,7 @@ def test_one_kit_nmos_against_hand_values(tmp_path):
     )
     print(result.stdout, result.stderr)
     assert result.returncode == 0
-    assert "worst device XM1 |Vdb| 3.5000 V" in result.stdout
+    assert "worst device XM1 in xdut |Vdb| 3.5000 V" in result.stdout
     assert spice.figures(result.stdout)["vterm_max_v"] == pytest.approx(3.5, abs=1e-6)
 
 
@@ -259,7 +259,7 @@ def test_pieces_through_ngspice_against_hand_values(tmp_path):
     )
     print(result.stdout, result.stderr)
     assert result.returncode == 0
-    assert "worst device XM1 |Vdb| 4.0000 V" in result.stdout
+    assert "worst device XM1 in xdut |Vdb| 4.0000 V" in result.stdout
     assert "on nets d and b (3.5000 V at its own terminals," in result.stdout
     assert spice.figures(result.stdout)["vterm_max_v"] == pytest.approx(4.0, abs=1e-3)
 

@@ -1,10 +1,13 @@
 # Post-run measurements
 
 import argparse
+import math
 import os
-import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from manystage.errors import InputError
 from manystage.measure import nets, raw, spice, terminals
@@ -13,18 +16,47 @@ from manystage.measure import nets, raw, spice, terminals
 # node saved, so a longer list fails here instead
 SAVE_LIMIT = 900
 
-_WINDOW = re.compile(r"^\s*window\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$")
+TAGS = ("high", "low")
 
 
-def windows_from_log(text):
+@dataclass(frozen=True)
+class Window:
+    start: float
+    stop: float
+    tag: str | None
+    place: str
+
+
+def windows_from_log(text, where="the run log"):
+    """Every 'window START STOP' line of a log, each with an optional high or low tag."""
     found = []
-    for line in text.splitlines():
-        match = _WINDOW.match(line)
-        if match:
-            found.append((float(match.group(1)), float(match.group(2))))
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != "window":
+            continue
+        place = f"{where} line {number}"
+        try:
+            start, stop = (float(word) for word in words[1:3])
+        except ValueError:
+            start = stop = math.nan
+        if len(words) not in (3, 4) or not (math.isfinite(start) and math.isfinite(stop)):
+            raise InputError(f"{place}: '{line.strip()}' is not 'window START STOP' with an optional high or low")
+        tag = words[3] if len(words) == 4 else None
+        if tag is not None and tag not in TAGS:
+            raise InputError(f"{place}: window tag {tag} is neither high nor low")
+        if start >= stop:
+            raise InputError(f"{place}: window {start:g} to {stop:g} s is empty")
+        found.append(Window(start, stop, tag, place))
     if not found:
-        raise InputError("the run log names no 'window START STOP' line")
+        raise InputError(f"{where} names no 'window START STOP' line")
     return found
+
+
+def samples(time, window, raw_path):
+    inside = (time >= window.start) & (time <= window.stop)
+    if not inside.any():
+        raise InputError(f"{window.place}: window {window.start:g} to {window.stop:g} s holds no sample of {raw_path}")
+    return inside
 
 
 def _read(path):
@@ -34,30 +66,132 @@ def _read(path):
         raise InputError(f"{path}: {err.strerror}") from None
 
 
-def vterm(arguments):
-    run_dir = Path(arguments.dir or os.environ.get("SIGNOFF_DIR", ""))
-    if not str(run_dir) or not run_dir.is_dir():
+@dataclass
+class Run:
+    netlist: Path
+    cell: spice.Cell
+    deck: Path
+    deck_text: str
+    log: Path
+    windows: list
+    raw: Path
+    traces: dict
+
+
+def open_run(arguments):
+    """The cell, deck, windows and traces of one finished run."""
+    folder = Path(arguments.dir or os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
         raise InputError("no run folder (give --dir or set SIGNOFF_DIR)")
-    netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST") or run_dir / "cells.spice"
-
+    netlist = Path(arguments.netlist or os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice")
     cell = spice.read_cell(netlist, arguments.cell)
-    port_nets, model = spice.instance_nets(_read(run_dir / arguments.deck), arguments.dut)
-    if model != arguments.cell:
-        raise InputError(f"{arguments.dut} is a {model}, not a {arguments.cell}")
-    if len(port_nets) != len(cell.ports):
-        raise InputError(f"{arguments.dut} has {len(port_nets)} nets for {len(cell.ports)} ports")
+    deck = folder / arguments.deck
+    deck_text = _read(deck)
+    log = folder / arguments.log
+    windows = windows_from_log(_read(log), log)
+    raw_path = folder / arguments.raw
+    traces = raw.read(raw_path)
+    for window in windows:
+        samples(traces["time"], window, raw_path)
+    return Run(netlist, cell, deck, deck_text, log, windows, raw_path, traces)
 
-    windows = windows_from_log(_read(run_dir / arguments.log))
-    traces = raw.read(run_dir / arguments.raw)
-    waves = terminals.dut_waves(traces, port_nets, cell.ports, arguments.dut)
-    worst = terminals.worst_terminal(cell.devices, waves, traces["time"], windows, nets.known_nets(cell))
 
-    mos = next(mos for mos in cell.devices if mos.name == worst.device)
-    print(f"worst device {worst.device} |{worst.pair}| {worst.volts:.4f} V at {worst.time * 1e6:.4f} us"
+def dut_nets(run, dut):
+    port_nets, model = spice.instance_nets(run.deck_text, dut, run.deck)
+    if model != run.cell.name:
+        raise InputError(f"{run.deck}: {dut} is a {model}, not a {run.cell.name}")
+    if len(port_nets) != len(run.cell.ports):
+        raise InputError(f"{run.deck}: {dut} has {len(port_nets)} nets for {len(run.cell.ports)} ports")
+    return port_nets
+
+
+def worst_device(run, dut):
+    port_nets = dut_nets(run, dut)
+    waves = terminals.dut_waves(run.traces, port_nets, run.cell.ports, dut)
+    spans = [(window.start, window.stop) for window in run.windows]
+    try:
+        return terminals.worst_terminal(run.cell.devices, waves, run.traces["time"], spans, nets.known_nets(run.cell))
+    except InputError as err:
+        raise InputError(f"{run.raw}, {dut}: {err}") from None
+
+
+def report_worst(run, duts):
+    """Print the worst MOS terminal voltage over every DUT and return it."""
+    found = [(worst_device(run, dut), dut) for dut in duts]
+    worst, dut = max(found, key=lambda pair: pair[0].volts)
+    mos = next(mos for mos in run.cell.devices if mos.name == worst.device)
+    print(f"worst device {worst.device} in {dut} |{worst.pair}| {worst.volts:.4f} V at {worst.time * 1e6:.4f} us"
           f" on nets {worst.nets[0]} and {worst.nets[1]} ({worst.own_volts:.4f} V at its own terminals,"
           f" {mos.model} d={mos.drain} g={mos.gate} s={mos.source} b={mos.body})"
-          f" of {len(cell.devices)} MOS in {len(windows)} windows")
-    print(f"{arguments.figure} = {worst.volts:.6g}")
+          f" of {len(run.cell.devices)} MOS in each of {', '.join(duts)} over {len(run.windows)} windows")
+    return worst.volts
+
+
+def vterm(arguments):
+    run = open_run(arguments)
+    duts = arguments.dut or ["xdut"]
+    volts = report_worst(run, duts)
+    print(f"{arguments.figure} = {volts:.6g}")
+
+
+def port_wave(run, port_nets, dut, port):
+    if port not in run.cell.ports:
+        raise InputError(f"{run.netlist}: .subckt {run.cell.name} has no port {port}")
+    net = port_nets[run.cell.ports.index(port)]
+    name = f"v({net})"
+    if net in spice.GROUND:
+        return name, np.zeros(len(run.traces["time"]))
+    if name not in run.traces:
+        raise InputError(f"{run.raw}: no {name}, the {port} net of {dut} in {run.deck}")
+    return name, run.traces[name]
+
+
+def rail_error(run, out, rail, tag):
+    """The largest |out - rail| over every sample of the windows of one tag."""
+    windows = [window for window in run.windows if window.tag == tag]
+    time = run.traces["time"]
+
+    best = None
+    for window in windows:
+        inside = samples(time, window, run.raw)
+        for name, wave in (out, rail):
+            bad = ~np.isfinite(wave[inside])
+            if bad.any():
+                at = time[inside][np.argmax(bad)]
+                raise InputError(f"{run.raw}: {name} is not finite at {at * 1e6:.4f} us, in the window of {window.place}")
+        gap = np.abs(out[1][inside] - rail[1][inside])
+        index = int(np.argmax(gap))
+        if best is None or gap[index] > best[0]:
+            best = (float(gap[index]), float(time[inside][index]), window)
+
+    volts, at, window = best
+    print(f"largest |{out[0]} - {rail[0]}| {volts:.4g} V at {at * 1e6:.4f} us in the {tag} window"
+          f" from {window.start * 1e6:g} to {window.stop * 1e6:g} us ({len(windows)} {tag} windows)")
+    return volts
+
+
+def rails(arguments):
+    run = open_run(arguments)
+
+    # check the windows
+    for window in run.windows:
+        if window.tag is None:
+            raise InputError(f"{window.place}: a rails window must be tagged high or low")
+    for tag in TAGS:
+        if not any(window.tag == tag for window in run.windows):
+            raise InputError(f"{run.log} names no 'window START STOP {tag}' line")
+
+    # find the rails and out at the DUT
+    port_nets = dut_nets(run, arguments.dut)
+    out, high_rail, low_rail = (port_wave(run, port_nets, arguments.dut, port) for port in ("out", "vh", "vl"))
+
+    high = rail_error(run, out, high_rail, "high")
+    low = rail_error(run, out, low_rail, "low")
+    volts = report_worst(run, [arguments.dut])
+    print(f"err_high_v = {high:.6g}")
+    print(f"err_low_v = {low:.6g}")
+    print(f"err_max_v = {max(high, low):.6g}")
+    print(f"vterm_max_v = {volts:.6g}")
 
 
 def saves(arguments):
@@ -84,20 +218,29 @@ def saves(arguments):
     print(f"saving {len(inside)} terminal nodes of {len(cell.devices)} MOS in {arguments.dut} ({output})")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m manystage.measure")
-    commands = parser.add_subparsers(dest="command", required=True)
-
-    command = commands.add_parser("vterm", help="largest MOS terminal voltage in the measured windows")
+def run_arguments(command):
     command.add_argument("--cell", required=True)
-    command.add_argument("--dut", default="xdut")
     command.add_argument("--raw", required=True)
     command.add_argument("--deck", default="run.sp")
     command.add_argument("--log", default="run.log")
     command.add_argument("--dir")
     command.add_argument("--netlist")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m manystage.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("vterm", help="largest MOS terminal voltage in the measured windows")
+    run_arguments(command)
+    command.add_argument("--dut", action="append", help="an instance of the cell (xdut unless given, repeatable)")
     command.add_argument("--figure", default="vterm_max_v")
     command.set_defaults(run=vterm)
+
+    command = commands.add_parser("rails", help="settled |out - vh| and |out - vl| of an spdt, and its vterm")
+    run_arguments(command)
+    command.add_argument("--dut", default="xdut")
+    command.set_defaults(run=rails)
 
     command = commands.add_parser("saves", help="an ngspice script that lists every MOS terminal node to save")
     command.add_argument("--cell", required=True)

@@ -157,13 +157,13 @@ def read_cell(path, cell, need_mos=True):
     return flat
 
 
-def instance_nets(deck_text, instance):
+def instance_nets(deck_text, instance, where="the deck"):
     """The nets and subcircuit name of one instance line of a deck."""
     for line in logical_lines(deck_text):
         words = [word for word in line.split() if "=" not in word]
         if words and words[0].lower() == instance.lower():
             return [word.lower() for word in words[1:-1]], words[-1].lower()
-    raise InputError(f"no instance {instance} in the deck")
+    raise InputError(f"no instance {instance} in {where}")
 
 
 _NUMBER = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
