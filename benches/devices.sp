@@ -1,13 +1,18 @@
-sg13_hv_nmos and sg13_hv_pmos on-resistance and switched charge
+sg13_hv_nmos and sg13_hv_pmos on-resistance, switched charge and threshold
 
 * Every device is 10 um wide in 4 fingers (2.5 um each, as the drivers of doubler_stage
 * are drawn), with the kit's default junction areas for that finger count. The PMOS are
-* mirrored below ground, so every source and body sits at 0 V.
+* mirrored below ground, so every source sits at 0 V, and so does every body but those of
+* the body-effect pair. The body-effect coefficient takes 2 phi_F as phis, with which the
+* NMOS fit holds within 2 % from 0.5 to 5 V of source-body bias at mos_tt.
 .param vds=0.05
 .param wdev=10u
 .param ndev=4
 .param ramp=10n
 .param hold=10n
+.param icc=100n
+.param phis=0.8
+.param vsb={vdd}
 
 * NMOS lengths (rated first) and PMOS lengths
 .param ln1=0.6u ln2=1u ln3=2u ln4=5u ln5=10u
@@ -37,6 +42,43 @@ Xrp2 dp2 gp 0 0 sg13_hv_pmos w={wdev} l={lp2} ng={ndev}
 Xrp3 dp3 gp 0 0 sg13_hv_pmos w={wdev} l={lp3} ng={ndev}
 Xrp4 dp4 gp 0 0 sg13_hv_pmos w={wdev} l={lp4} ng={ndev}
 Xrp5 dp5 gp 0 0 sg13_hv_pmos w={wdev} l={lp5} ng={ndev}
+
+* constant-current threshold: each device diode-connected on icc per square
+Itn1 0 tn1 {icc*wdev/ln1}
+Itn2 0 tn2 {icc*wdev/ln2}
+Itn3 0 tn3 {icc*wdev/ln3}
+Itn4 0 tn4 {icc*wdev/ln4}
+Itn5 0 tn5 {icc*wdev/ln5}
+Xtn1 tn1 tn1 0 0 sg13_hv_nmos w={wdev} l={ln1} ng={ndev}
+Xtn2 tn2 tn2 0 0 sg13_hv_nmos w={wdev} l={ln2} ng={ndev}
+Xtn3 tn3 tn3 0 0 sg13_hv_nmos w={wdev} l={ln3} ng={ndev}
+Xtn4 tn4 tn4 0 0 sg13_hv_nmos w={wdev} l={ln4} ng={ndev}
+Xtn5 tn5 tn5 0 0 sg13_hv_nmos w={wdev} l={ln5} ng={ndev}
+
+Itp1 tp1 0 {icc*wdev/lp1}
+Itp2 tp2 0 {icc*wdev/lp2}
+Itp3 tp3 0 {icc*wdev/lp3}
+Itp4 tp4 0 {icc*wdev/lp4}
+Itp5 tp5 0 {icc*wdev/lp5}
+Xtp1 tp1 tp1 0 0 sg13_hv_pmos w={wdev} l={lp1} ng={ndev}
+Xtp2 tp2 tp2 0 0 sg13_hv_pmos w={wdev} l={lp2} ng={ndev}
+Xtp3 tp3 tp3 0 0 sg13_hv_pmos w={wdev} l={lp3} ng={ndev}
+Xtp4 tp4 tp4 0 0 sg13_hv_pmos w={wdev} l={lp4} ng={ndev}
+Xtp5 tp5 tp5 0 0 sg13_hv_pmos w={wdev} l={lp5} ng={ndev}
+
+* subthreshold swing at the rated length, two decades under icc
+Isn 0 sn {icc*wdev/ln1/100}
+Isp sp 0 {icc*wdev/lp1/100}
+Xsn sn sn 0 0 sg13_hv_nmos w={wdev} l={ln1} ng={ndev}
+Xsp sp sp 0 0 sg13_hv_pmos w={wdev} l={lp1} ng={ndev}
+
+* body effect at the rated length, body reverse-biased by vsb
+Vbn bn 0 {-vsb}
+Vbp bp 0 {vsb}
+Ikn 0 kn {icc*wdev/ln1}
+Ikp kp 0 {icc*wdev/lp1}
+Xkn kn kn 0 bn sg13_hv_nmos w={wdev} l={ln1} ng={ndev}
+Xkp kp kp 0 bp sg13_hv_pmos w={wdev} l={lp1} ng={ndev}
 
 * gate charge of a 0 to vdd swing, drain, source and body at 0 V
 Vqn1 qn1 0 pwl(0 0 {ramp} {vdd})
@@ -71,6 +113,9 @@ Xjp jp 0 0 0 sg13_hv_pmos w={wdev} l={lp1} ng={ndev}
 .csparam swing_v={vdd}
 .csparam w_um={wdev*1e6}
 .csparam ng={ndev}
+.csparam vt_na_per_square={icc*1e9}
+.csparam surface_potential_v={phis}
+.csparam vsb={vsb}
 .csparam tstop={ramp+hold}
 .csparam ln1_um={ln1*1e6}
 .csparam ln2_um={ln2*1e6}
@@ -109,6 +154,37 @@ echo "pmos_l3_ron_ohm_um = $&ron_p3"
 echo "pmos_l4_ron_ohm_um = $&ron_p4"
 echo "pmos_l5_ron_ohm_um = $&ron_p5"
 
+* threshold in V, swing in mV per decade, body-effect coefficient in V^0.5
+let vt_n1 = v(tn1)
+let vt_n2 = v(tn2)
+let vt_n3 = v(tn3)
+let vt_n4 = v(tn4)
+let vt_n5 = v(tn5)
+let vt_p1 = -v(tp1)
+let vt_p2 = -v(tp2)
+let vt_p3 = -v(tp3)
+let vt_p4 = -v(tp4)
+let vt_p5 = -v(tp5)
+let swing_n = 500*(v(tn1)-v(sn))
+let swing_p = 500*(v(sp)-v(tp1))
+let root = sqrt(surface_potential_v+vsb)-sqrt(surface_potential_v)
+let gamma_n = (v(kn)-v(tn1))/root
+let gamma_p = (v(tp1)-v(kp))/root
+echo "nmos_l1_vt_v = $&vt_n1"
+echo "nmos_l2_vt_v = $&vt_n2"
+echo "nmos_l3_vt_v = $&vt_n3"
+echo "nmos_l4_vt_v = $&vt_n4"
+echo "nmos_l5_vt_v = $&vt_n5"
+echo "pmos_l1_vt_v = $&vt_p1"
+echo "pmos_l2_vt_v = $&vt_p2"
+echo "pmos_l3_vt_v = $&vt_p3"
+echo "pmos_l4_vt_v = $&vt_p4"
+echo "pmos_l5_vt_v = $&vt_p5"
+echo "nmos_swing_mv_dec = $&swing_n"
+echo "pmos_swing_mv_dec = $&swing_p"
+echo "nmos_gamma_sqrt_v = $&gamma_n"
+echo "pmos_gamma_sqrt_v = $&gamma_p"
+
 * charge moved by each ramp, in fF per um of width
 tran 5p $&tstop
 meas tran qgn1 integ i(vqn1) from=0 to=$&tstop
@@ -142,6 +218,9 @@ echo "vds_v = $&vds_v"
 echo "swing_v = $&swing_v"
 echo "w_um = $&w_um"
 echo "ng = $&ng"
+echo "vt_na_per_square = $&vt_na_per_square"
+echo "surface_potential_v = $&surface_potential_v"
+echo "body_bias_v = $&vsb"
 echo "nmos_l1_um = $&ln1_um"
 echo "nmos_l2_um = $&ln2_um"
 echo "nmos_l3_um = $&ln3_um"

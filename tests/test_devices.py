@@ -59,12 +59,13 @@ def test_committed_file_matches_a_fresh_sweep_at_mos_tt():
     stored = committed()["models"]
     for model, found in fresh.items():
         assert found["l_um"] == stored[model]["l_um"]
-        for key in ("ron_ohm_um", "gate_ff_per_um"):
+        for key in ("ron_ohm_um", "gate_ff_per_um", "vt_v"):
             for length, new, old in zip(found["l_um"], found[key], stored[model][key]["tt"]):
                 print(f"{model} {key} at {length} um: fresh {new}, committed {old}")
                 assert new == pytest.approx(old, rel=0.01)
-        print(f"{model} drain: fresh {found['drain_ff_per_um']}, committed {stored[model]['drain_ff_per_um']['tt']}")
-        assert found["drain_ff_per_um"] == pytest.approx(stored[model]["drain_ff_per_um"]["tt"], rel=0.01)
+        for key in devices.PER_MODEL:
+            print(f"{model} {key}: fresh {found[key]}, committed {stored[model][key]['tt']}")
+            assert found[key] == pytest.approx(stored[model][key]["tt"], rel=0.01)
 
 
 def test_ron_scales_as_one_over_width():
@@ -82,7 +83,10 @@ def test_swept_lengths_return_the_swept_values():
             for index, length in enumerate(entry["l_um"]):
                 assert devices.ron(model, 1.0, length, process) == pytest.approx(entry["ron_ohm_um"][process][index])
                 assert devices.gate_cap(model, 1.0, length, process) == pytest.approx(entry["gate_ff_per_um"][process][index] * 1e-15)
+                assert devices.threshold(model, length, process) == pytest.approx(entry["vt_v"][process][index])
             assert devices.drain_cap(model, 1.0, process) == pytest.approx(entry["drain_ff_per_um"][process] * 1e-15)
+            assert devices.swing(model, process) == pytest.approx(entry["swing_mv_per_dec"][process] * 1e-3)
+            assert devices.body_effect(model, process) == pytest.approx(entry["gamma_sqrt_v"][process])
         print(f"{model}: {len(entry['l_um'])} lengths at {len(devices.PROCESSES)} corners")
 
 
@@ -110,16 +114,38 @@ def test_gate_cap_matches_the_oxide():
     assert table == pytest.approx(oxide, rel=0.25)
 
 
+def test_swing_lies_over_the_ideal():
+    # kT/q ln 10 at 27 C
+    ideal = 1.380649e-23 * 300.15 / 1.602177e-19 * 2.302585
+    for model in (NMOS, PMOS):
+        for process in devices.PROCESSES:
+            swing = devices.swing(model, process)
+            print(f"{model} {process}: {swing * 1e3:.1f} mV/dec, ideal {ideal * 1e3:.1f}")
+            assert ideal < swing < 2 * ideal
+
+
+def test_body_bias_raises_the_threshold():
+    bias = devices.condition("body_bias_v")
+    surface = devices.condition("surface_potential_v")
+    for model, length in ((NMOS, 0.6), (PMOS, 0.5)):
+        plain = devices.threshold(model, length, "tt")
+        raised = plain + devices.body_effect(model, "tt") * ((surface + bias) ** 0.5 - surface**0.5)
+        print(f"{model}: Vt {plain:.3f} V, {raised:.3f} V with the body {bias} V back")
+        assert plain < raised < plain + bias
+
+
 @pytest.mark.parametrize("call, message", [
     (lambda: devices.ron("sg13_lv_nmos", 1.0, 0.6, "tt"), "no device data for model"),
     (lambda: devices.ron(NMOS, 1.0, 0.6, "sf"), "unknown process corner"),
     (lambda: devices.ron(NMOS, 1.0, 0.599, "tt"), "outside the swept range"),
     (lambda: devices.gate_cap(PMOS, 1.0, 0.499, "tt"), "outside the swept range"),
+    (lambda: devices.threshold(NMOS, 10.01, "tt"), "outside the swept range"),
     (lambda: devices.ron(NMOS, 1.0, 10.01, "tt"), "outside the swept range"),
     (lambda: devices.ron(NMOS, 0.0, 0.6, "tt"), "not a positive number"),
     (lambda: devices.drain_cap(PMOS, -1.0, "tt"), "not a positive number"),
     (lambda: devices.ron(NMOS, 1.0, "0.6u", "tt"), "not a positive number"),
-], ids=["model", "process", "nmos_short", "pmos_short", "nmos_long", "zero_width", "negative_width", "text_length"])
+], ids=["model", "process", "nmos_short", "pmos_short", "threshold_long", "nmos_long", "zero_width", "negative_width",
+        "text_length"])
 def test_bad_arguments_fail(call, message):
     with pytest.raises(InputError, match=message) as error:
         call()
@@ -166,12 +192,27 @@ def no_model(data):
     del data["models"][PMOS]
 
 
+def no_threshold(data):
+    del data["models"][NMOS]["vt_v"]
+
+
+def zero_swing(data):
+    data["models"][PMOS]["swing_mv_per_dec"]["ss"] = 0.0
+
+
+def no_surface_potential(data):
+    del data["conditions"]["surface_potential_v"]
+
+
 @pytest.mark.parametrize("damage, message", [
     (short_list, "one value per length"),
     (negative, "not a positive number"),
     (falling, "do not rise"),
     (no_corner, "no ff entry"),
     (no_model, "no entry for sg13_hv_pmos"),
+    (no_threshold, "sg13_hv_nmos has no vt_v table"),
+    (zero_swing, "swing_mv_per_dec ss: 0.0 is not a positive number"),
+    (no_surface_potential, "the conditions have no surface_potential_v"),
 ])
 def test_a_damaged_file_fails(tmp_path, damage, message):
     data = committed()

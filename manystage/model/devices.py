@@ -19,7 +19,9 @@ DATA = Path(__file__).with_name("devices.json")
 COMMAND = "python3 -m manystage.model.devices"
 PROCESSES = ("tt", "ss", "ff")
 PREFIX = {kit.NMOS: "nmos", kit.PMOS: "pmos"}
-CONDITIONS = ("vds_v", "swing_v", "w_um", "ng")
+CONDITIONS = ("vds_v", "swing_v", "w_um", "ng", "vt_na_per_square", "surface_potential_v", "body_bias_v")
+PER_MODEL = ("drain_ff_per_um", "swing_mv_per_dec", "gamma_sqrt_v")
+KEYS = ("ron_ohm_um", "gate_ff_per_um", "drain_ff_per_um", "vt_v", "swing_mv_per_dec", "gamma_sqrt_v")
 TEMP_C = 27
 
 
@@ -39,12 +41,13 @@ def sweep(process, run_dir):
     # collect each model's lengths in the order the bench numbers them
     models = {}
     for model, prefix in PREFIX.items():
-        lengths, ron, gate = [], [], []
+        lengths, ron, gate, vt = [], [], [], []
         index = 1
         while f"{prefix}_l{index}_um" in found:
             lengths.append(found[f"{prefix}_l{index}_um"])
             ron.append(figure(found, f"{prefix}_l{index}_ron_ohm_um", where))
             gate.append(figure(found, f"{prefix}_l{index}_gate_ff_um", where))
+            vt.append(figure(found, f"{prefix}_l{index}_vt_v", where))
             index += 1
         if len(lengths) < 2:
             raise InputError(f"{where}: the device bench swept {len(lengths)} lengths of {model}, not at least 2")
@@ -53,6 +56,9 @@ def sweep(process, run_dir):
             "ron_ohm_um": ron,
             "gate_ff_per_um": gate,
             "drain_ff_per_um": figure(found, f"{prefix}_drain_ff_um", where),
+            "vt_v": vt,
+            "swing_mv_per_dec": figure(found, f"{prefix}_swing_mv_dec", where),
+            "gamma_sqrt_v": figure(found, f"{prefix}_gamma_sqrt_v", where),
         }
     conditions = {name: figure(found, name, where) for name in CONDITIONS}
     return conditions, models
@@ -65,9 +71,9 @@ def generate(run_root=ROOT / "build" / "devices"):
         conditions, models = sweep(process, Path(run_root) / process)
         data["conditions"] = {**conditions, "temp_c": TEMP_C}
         for model, found in models.items():
-            entry = data["models"].setdefault(model, {"l_um": found["l_um"], "ron_ohm_um": {}, "gate_ff_per_um": {}, "drain_ff_per_um": {}})
-            for key in ("ron_ohm_um", "gate_ff_per_um", "drain_ff_per_um"):
-                entry[key][process] = found[key]
+            entry = data["models"].setdefault(model, {"l_um": found["l_um"]})
+            for key in KEYS:
+                entry.setdefault(key, {})[process] = found[key]
     return data
 
 
@@ -87,6 +93,13 @@ def check(data, where):
     """Raise InputError unless data has the layout that generate() writes."""
     if not isinstance(data, dict) or not isinstance(data.get("models"), dict):
         raise InputError(f"{where}: no models table")
+    conditions = data.get("conditions")
+    if not isinstance(conditions, dict):
+        raise InputError(f"{where}: no conditions table")
+    for name in CONDITIONS:
+        if name not in conditions:
+            raise InputError(f"{where}: the conditions have no {name}")
+        positive(conditions[name], f"{where}: condition {name}")
     for model in PREFIX:
         entry = data["models"].get(model)
         if not isinstance(entry, dict):
@@ -98,7 +111,7 @@ def check(data, where):
             positive(length, f"{where}: {model} length {index}")
         if any(b <= a for a, b in zip(lengths, lengths[1:])):
             raise InputError(f"{where}: the lengths of {model} do not rise")
-        for key in ("ron_ohm_um", "gate_ff_per_um", "drain_ff_per_um"):
+        for key in KEYS:
             table = entry.get(key)
             if not isinstance(table, dict):
                 raise InputError(f"{where}: {model} has no {key} table")
@@ -106,7 +119,7 @@ def check(data, where):
                 if process not in table:
                     raise InputError(f"{where}: {model} {key} has no {process} entry")
                 values = table[process]
-                if key == "drain_ff_per_um":
+                if key in PER_MODEL:
                     positive(values, f"{where}: {model} {key} {process}")
                     continue
                 if not isinstance(values, list) or len(values) != len(lengths):
@@ -162,6 +175,29 @@ def drain_cap(model, w_um, process, path=DATA):
     return data["drain_ff_per_um"][process] * w_um * 1e-15
 
 
+def threshold(model, l_um, process, path=DATA):
+    """|Vgs| of a diode-connected device on vt_na_per_square nA per square, body on source, in V."""
+    data = device_data(model, process, path)
+    return along(data["l_um"], data["vt_v"][process], l_um, model)
+
+
+def swing(model, process, path=DATA):
+    """Subthreshold swing at the rated length, over two decades under the threshold, in V per decade."""
+    return device_data(model, process, path)["swing_mv_per_dec"][process] * 1e-3
+
+
+def body_effect(model, process, path=DATA):
+    """Body-effect coefficient at the rated length, in V^0.5, with 2 phi_F at surface_potential_v."""
+    return device_data(model, process, path)["gamma_sqrt_v"][process]
+
+
+def condition(name, path=DATA):
+    conditions = load(path)["conditions"]
+    if name not in conditions:
+        raise InputError(f"{path}: the conditions have no {name}")
+    return conditions[name]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Sweep the MOS device bench at every corner and write the device data.")
     parser.add_argument("--out", default=str(DATA), help="output file (default %(default)s)")
@@ -177,9 +213,12 @@ def main(argv=None):
         return 2
     for model, found in data["models"].items():
         for process in PROCESSES:
-            print(f"{model} {process}: Ron*W {found['ron_ohm_um'][process][0]:.0f} ohm um and "
-                  f"Cg {found['gate_ff_per_um'][process][0]:.3f} fF/um at {found['l_um'][0]:g} um, "
-                  f"Cd {found['drain_ff_per_um'][process]:.3f} fF/um")
+            print(f"{model} {process}: Ron*W {found['ron_ohm_um'][process][0]:.0f} ohm um, "
+                  f"Cg {found['gate_ff_per_um'][process][0]:.3f} fF/um and "
+                  f"Vt {found['vt_v'][process][0]:.3f} V at {found['l_um'][0]:g} um, "
+                  f"Cd {found['drain_ff_per_um'][process]:.3f} fF/um, "
+                  f"swing {found['swing_mv_per_dec'][process]:.1f} mV/dec, "
+                  f"gamma {found['gamma_sqrt_v'][process]:.3f} V^0.5")
     print(f"wrote {args.out}")
     return 0
 
