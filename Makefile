@@ -1,6 +1,6 @@
 # manystage
 
-CELLS := doubler_stage
+CELLS := doubler_stage spdt
 VENV := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
