@@ -23,14 +23,19 @@ Findings of the first review
        bypass switches on and VOUT near 4 V.
      - high
      - The select logic writes each SPDT from the pump request P_n = NOT D_n.
-     - Not built. Row pump2:spec:select_spdt_rail in signoff/pending.
+     - The SPDT's sense: the spdt rails bench sets OUT onto V_H and resets it onto V_L (rows
+       rail_error and rail_error_mismatch, spdt sign-off). select is not built: row
+       pump2:spec:select_spdt_rail.
    * - DR-2
      - Latches that are never written, and the span of C_2's SPDT that collapses at 01 to 00,
        leave VOUT near 6.6 V or 8.0 V.
      - high
      - One power-up fixture for every pump2 bench, set and reset pulses, and a refresh of every
-       SPDT a fixed count of periods after each mode change.
-     - Not built. Rows spdt:bench:collapse and pump2:spec:select_vout_2stage.
+       SPDT a fixed count of periods after each mode change. The SPDT now holds its command in a
+       3.3 V latch, so a write is a change of that latch (DR5-1).
+     - The spdt collapse bench (written wrong, span collapsed and regrown, one commanded pulse)
+       and span bench (writes at a 1.0 V span), spdt sign-off. pump2 parts: rows
+       pump2:spec:select_vout_2stage and pump2:case:latch_collapsed_span.
    * - DR-3
      - Settling measured against the output's own final mean passes a latch that lands wrong,
        and a short 00 phase hides a slow settling.
@@ -52,8 +57,11 @@ Findings of the first review
    * - DR-6
      - A balanced SPDT latch trips at mid-span, where the diode string is too weak at mos_ss.
      - medium
-     - A skewed latch that trips about one PMOS threshold below V_H.
-     - Not built. Row spdt:bench:domino.
+     - A skewed latch: mp_x (4/0.5) against mn_x (0.3/10) puts the trip of h about 1 V under
+       V_H, and the weak mp_h (0.3/20) loses to the string (five 6/0.6 diodes) once the span
+       passes about 5.2 V (mos_tt), whatever the rate of the fall (DR4-2).
+     - The spdt domino bench, spdt sign-off: domino_follow (at most 50 ns), domino_string_start
+       and domino_string_end (at most 100 nA), domino_start and domino_vterm.
    * - DR-7
      - A planted sizing fault is undone when only size writes netlists, and a sizing input
        taken from extraction is missing on a clean clone.
@@ -132,8 +140,11 @@ signoff/pending until the part is built and the named bench shows it.
      - high
      - The SPDT must write correctly at a span of one threshold. The select logic repeats the
        refresh, B_2 before C_2, until the spans recover. The collapse bench runs with the real
-       stage and bypass switch, with the latch forced wrong first.
-     - Not built. Row pump2:case:latch_collapsed_span.
+       stage and bypass switch, with the latch forced wrong first. With the SPDT built, a
+       collapsed latch regrows on V_L, so select holds its 3.3 V latch reset through the
+       collapse and sets it once the stage's clock runs (DR5-1).
+     - The SPDT's part: span_error (1.0 V span) and collapse_error, spdt sign-off. The rest:
+       row pump2:case:latch_collapsed_span.
    * - DR2-2
      - At 01 to 11, B_1 (a plain inverter of D1) falls to 0 V at once while the output capacitor
        holds O1 at 6.6 V, so the SPDTs of C_1 and B_2 span 6.6 V and switch 1 sees |Vgs| of
@@ -216,3 +227,107 @@ signoff/pending until pump2 is built.
        outside CI beside it.
      - tests/test_measure.py (a piece mapped, the worst over two pieces in both orders, an
        unmappable piece failing) and the sign-off of doubler_stage in CI. Row pump2:pex:rc.
+
+Findings of the reviews of the SPDT
+-----------------------------------
+
+The SPDT could not be built as the plan described it, so its design changed twice, and each
+proposal was read by one fresh reviewer who had no part in it. The reviewers read the
+requirements, the plan and the proposal, and checked cases by simulation on the schematic
+(ngspice, exploratory decks outside the repository).
+
+The first proposal wrote the latch with the leading edge of each pulse through plates that
+returned slowly to VDD, and caught the domino with an NMOS whose gate held V_L's earlier level on
+a MIM. Two findings of its review (DR4-1 and DR4-2) ended it. The second proposal is the cell as
+built: a 3.3 V set-reset latch drives Cp and Cq with complementary levels, as the paper drives
+them with in and inb, and the string itself trips the skewed latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR4-1
+     - The slowly returning plates rose to 5.4 V when their latch node rose, for 130 to 180 ns,
+       across the plate drivers' 3.3 V devices, and a 1 V-span write failed once the pulses
+       were 500 ns or more apart.
+     - high
+     - Dropped. A plate is driven by a 3.3 V latch output at every moment, so no plate floats.
+     - spdt rails and span benches (pulses 0.4 us apart) and the 3.3 V devices in
+       overstress_vterm.
+   * - DR4-2
+     - The V_L step detector reacted to the rate of V_L, not to the span: a fall of 150 ns or
+       slower left the latch on V_H with 6.6 V across it, and 1 V of 20 MHz ripple on V_L
+       flipped it.
+     - high
+     - Dropped. The string trips the latch once the span passes about 5.2 V. Simulated with
+       falls from 5 ns to 3 us at every corner (all follow), falls of both rails together
+       (all hold) and ripple on V_L up to 2 V peak to peak (holds).
+     - domino bench (5 ns fall) in sign-off. The rate and ripple runs are exploratory and
+       outside CI.
+   * - DR4-3
+     - The string had no part left once the detector caught the domino.
+     - low
+     - The string is the domino's trip (DR-6).
+     - domino bench, and the short_diodes fault on domino_start.
+   * - DR5-1
+     - With the command held in a 3.3 V latch, a repeated pulse writes nothing. After a
+       collapse the skewed latch regrows on V_L in every run, so a stage being enabled stays
+       bypassed (span stalled at 1.2 to 1.6 V) if select only repeats the set pulse.
+     - high
+     - select keeps the 3.3 V latch of an SPDT whose span collapses at reset through the
+       collapse and sets it once the stage's clock runs (a change of state, which kicks both
+       nodes). With stage 2 as a source behind 1.25 kohm or 300 ohm, the real bypass switch and
+       50 pF, C_2 written in that order ended on V_H in 72 of 72 runs over the three corners,
+       0 and 200 uA, 0 to 85 C and VIN 3.0 to 3.6 V, and in 180 of 180 mismatch runs (30
+       seeds, three corners, VIN 3.3 V at 27 C and 3.6 V at 85 C, 0 uA). These runs are
+       exploratory and outside the repository.
+     - collapse bench (xa is that order). The pump2 part is row
+       pump2:case:latch_collapsed_span.
+   * - DR5-2
+     - A change of the 3.3 V latch into the state that the HV latch already holds kicks a node
+       about 1.8 V past its rail, for a peak |Vgd| of 4.7 to 5.7 V (VIN 3.0 to 3.6 V). A normal
+       write peaks at 3.46 to 3.49 V (3.80 to 3.83 V at VIN 3.6 V).
+     - medium
+     - None in the cell. With the order of DR5-1 select never sends such a change at full
+       span. The settled rows are not affected.
+     - collapse bench xb (such a change after a collapse, settled rows). The transient peak is
+       pump2's stretch row: pump2:spec:peak_terminal_stretch.
+   * - DR5-3
+     - At mos_ff and 85 C, a write at a 1.4 V span followed by a regrowth to 3.9 V ends on V_L,
+       because mp_h cannot lift h and its 0.6 pF against the hot string. The string passes
+       115 nA at a 3.3 V span at 85 C.
+     - medium
+     - None yet. The crossing of the specification (fast and hot at low supply, VIN 3.0 V)
+       regrows correctly to 3.0, 3.3 and 3.5 V. A stronger mp_h (0.3/10) cured the case but
+       stopped the domino trip at a 6 V span, and a sixth diode did the same.
+     - Row manystage:crossings.
+   * - DR5-4
+     - At mos_ss and 0 C the string trips only above a span of 5.8 to 6.0 V, and the domino
+       span at VIN 3.0 V is 6.0 V.
+     - medium
+     - None. The domino is the secondary path, because select bypasses stage 1 through 01
+       and 11 (DR2-2). The slow-and-cold crossing at VIN 3.0 and 3.3 V trips.
+     - Row manystage:crossings.
+   * - DR5-5
+     - short_diodes (h tied to V_L) passes a domino row that reads only the follow time.
+     - high
+     - The domino bench's start row reads each output on its written rail before the fall,
+       and the fault's second entry aims at it.
+     - spdt sign-off, fault short_diodes_domino (fails domino_start). pump2's entry is
+       pump2:faults:short_diodes.
+   * - DR5-6
+     - Set and reset together have no priority in the 3.3 V latch, and it wakes with q low.
+     - low
+     - select never asserts both. q low at power-up is the state every SPDT needs in code 11.
+     - Row pump2:case:power_on_reset.
+
+The architecture's text still describes the first plan in these places: the spdt row of the
+Cells table (Cp and Cq driven by set and reset pulses, a string from both latch nodes), the
+paragraph on the diode string (weak long pull-ups on both sides), the select paragraph of the
+Circuit section (repeating the commanded pulse as a refresh) and the fixes of DR-2 and DR-6.
+The SPDT datasheet describes the cell as built.

@@ -6,8 +6,9 @@ stimulator supply. Its first release, pump2, is two cross-coupled voltage double
 each with a PMOS bypass switch driven by an HV-SPDT level shifter, so that the output can be VIN,
 2 VIN or 3 VIN while no device terminal sees more than the 3.3 V supply.
 
-This release holds the doubler stage (cell doubler_stage) from sizing to a signed-off layout.
-Everything else that the specification names stands in signoff/pending with its reason.
+This release holds two cells from sizing to a signed-off layout: the doubler stage
+(doubler_stage) and the HV-SPDT (spdt), whose datasheets are in datasheets/. Everything else
+that the specification names stands in signoff/pending with its reason.
 
 ## Set-up
 
@@ -44,11 +45,16 @@ signed off.
     manystage netlist                  # cells/*.spice from sizing/pump2.json
     manystage sim --bench stage --corners mos_tt,mos_ss,mos_ff [--at vin=3.3,6.6] [--extracted] [-j N]
                                        # benches through signoff sim, figures in build/sim/results.csv
+    manystage sim --bench rails,span,domino,collapse --corners mos_tt,mos_ss,mos_ff
+                                       # the SPDT's benches
     manystage layout doubler_stage     # build/gds/doubler_stage.gds and a PNG picture
-    manystage signoff doubler_stage    # signoff run signoff/doubler_stage.toml, unchanged
+    manystage layout spdt              # build/gds/spdt.gds and a PNG picture
+    manystage signoff spdt             # signoff run signoff/spdt.toml, unchanged
 
 `size` searches the doubler stage at mos_ss with cap_bcs against the stage rows of
 signoff/doubler_stage.toml, each held with a margin, for the least area of plates and devices.
+The SPDT's devices come from fixed rules (manystage/size/spdt.py), and
+`python3 -m manystage.model.spdt` prints its hand figures.
 It runs in well under a minute, and the same input gives the same bytes. `size --compare` also
 runs the stage bench once at mos_ss on the schematic and records the figures beside the hand
 figures in sizing/report.md. `--stages 3` is refused, because the third stage is a later

@@ -75,6 +75,29 @@ The rest of each run is the virtual environment and the apt step. The sign-off s
 memory was 2.7 GB in one process of the sign-off (the stage runs themselves take about 72 MB
 each).
 
+## spdt
+
+The SPDT is signed off on Magic's netlist with parasitics "rc", which holds 31 MOS (one per
+finger) and 230 wiring resistors where the schematic holds 17 MOS. The figures below were
+measured on 2026-12-22 on the sizing and layout of this landing: each mos_tt run folder of
+`signoff run signoff/spdt.toml` was copied out and run again alone with `ngspice -b run.sp`
+under `/usr/bin/time` (load average about 2 on the 8-core machine). Every bench loads out with
+one 60 um PMOS per cell, counted in the MOS column.
+
+| bench | cells | MOS | simulated us | seconds | seconds per MOS and simulated us | peak memory (MB) |
+|---|---|---|---|---|---|---|
+| rails (vl 3.3 V) | 1 | 32 | 2.1 | 3.05 | 0.045 | 28 |
+| span | 1 | 32 | 2.1 | 2.47 | 0.037 | 28 |
+| domino | 2 | 64 | 2.3 | 4.78 | 0.032 | 31 |
+| collapse | 2 | 64 | 3.5 | 7.41 | 0.033 | 28 |
+
+A run of the SPDT costs about half the rate of doubler_stage per MOS and simulated us, because
+its nodes sit still between the writes, where ngspice takes the full 0.5 ns step with few
+iterations. The sign-off makes 75 spec runs (rails at 3 corners and 2 rail pairs, 60 mismatch
+runs of rails at mos_tt, and span, domino and collapse at 3 corners) and 9 more for the
+short_diodes entries, about 4.5 CPU minutes. `signoff run signoff/spdt.toml` took 44 s of wall
+time and 3 min 43 s of CPU on 8 cores on 2026-12-22 (spec 29 s, faults 14 s, drc 6 s).
+
 ## sizing
 
 `manystage size` evaluates about 20,000 sizings (seeded differential evolution, population 8
@@ -101,13 +124,14 @@ section CI and budgets.
 | half_output_bank and half_pump_bank (ripple bench, Magic's netlist) | 6 | 6 | 14.8 |
 | overstress faults on their short rows (merged) | 9 to 13 | 9 | 22.7 |
 | doubler_stage ("rc", measured) | 6 | 6 | 3.8 |
-| spdt (30 samples at 2 rail pairs), clkgen, select, logic cells ("rc") | | about 95 | 27.4 |
+| spdt ("rc", measured, with its faults) | 2.1 to 3.5 | 84 | 4.5 |
+| clkgen, select and the logic cells ("rc", estimated) | 5 to 10 | about 10 | 6 |
 | fit check, four pump2 points on the schematic | 5 | 4 | 4.6 |
-| total | | about 140 | 152 |
+| total | | about 140 | 135 |
 
-The spdt and logic row keeps the architecture's count, scaled from its 0.09 s to the measured
-0.085 s per MOS and simulated us. 152 CPU minutes are about 20 minutes of wall time on 8 cores,
-where the select run of about 10 minutes at one corner sets the floor, and about 80 minutes on
+The clkgen and select row takes each cell at its MOS budget (40 and 100) at three corners, at
+doubler_stage's 0.085 s per MOS and simulated us. 135 CPU minutes are about 18 minutes of wall time on 8 cores,
+where the select run of about 10 minutes at one corner sets the floor, and about 72 minutes on
 2 cores once layout, DRC, LVS and the tests are added. CI therefore does not yet fit 60 minutes
 on a 2-core machine with pump2, and manystage:budget:ci_2core stays in signoff/pending. The
 levers, in this order, are fewer switching devices in pump2 (one four-phase generator gated per
