@@ -75,6 +75,16 @@ The rest of each run is the virtual environment and the apt step. The sign-off s
 memory was 2.7 GB in one process of the sign-off (the stage runs themselves take about 72 MB
 each).
 
+With the spdt in, whole CI runs were made on 2026-12-22 on the commit that brought its
+sign-off and documents (0422d3c), each in a fresh clone with an empty HOME.
+
+| run | wall time | pytest | size and netlists (fresh) | stage bench through manystage sim | sign-off of doubler_stage | sign-off of spdt |
+|---|---|---|---|---|---|---|
+| 8 cores | 221 s | 70 s | 14 s | 10 s | 48 s | 56 s |
+| 2 cores (`taskset -c 0,1`) | 441 s | 85 s | 15 s | 31 s | 141 s | 143 s |
+
+The spdt's sign-off peaked at 0.69 GB, doubler_stage's again at 2.7 GB.
+
 ## spdt
 
 The SPDT is signed off on Magic's netlist with parasitics "rc", which holds 31 MOS (one per
