@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from manystage.errors import InputError
-from manystage.measure import nets, raw, spice, terminals
+from manystage.measure import nets, phases, raw, spice, terminals
 
 # ngspice's set and save refuse more than about 1000 words, and a refused save leaves every
 # node saved, so a longer list fails here instead
@@ -78,17 +78,17 @@ class Run:
     traces: dict
 
 
-def open_run(arguments):
+def open_run(arguments, need_mos=True, windowed=True):
     """The cell, deck, windows and traces of one finished run."""
     folder = Path(arguments.dir or os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder) or not folder.is_dir():
         raise InputError("no run folder (give --dir or set SIGNOFF_DIR)")
     netlist = Path(arguments.netlist or os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice")
-    cell = spice.read_cell(netlist, arguments.cell)
+    cell = spice.read_cell(netlist, arguments.cell, need_mos=need_mos)
     deck = folder / arguments.deck
     deck_text = _read(deck)
     log = folder / arguments.log
-    windows = windows_from_log(_read(log), log)
+    windows = windows_from_log(_read(log), log) if windowed else []
     raw_path = folder / arguments.raw
     traces = raw.read(raw_path)
     for window in windows:
@@ -194,6 +194,72 @@ def rails(arguments):
     print(f"vterm_max_v = {volts:.6g}")
 
 
+def clock_waves(run, dut, ports):
+    port_nets = dut_nets(run, dut)
+    return {port: port_wave(run, port_nets, dut, port) for port in ports}
+
+
+def phase_figures(arguments):
+    run = open_run(arguments, need_mos=False)
+    dut = arguments.dut
+    waves = clock_waves(run, dut, ("clk", *phases.PHASES, "vdd"))
+
+    # measure each window
+    found = []
+    for window in run.windows:
+        try:
+            figures, vdd, period, slowest = phases.window_figures(run.traces["time"], waves, window)
+        except InputError as err:
+            raise InputError(f"{run.raw}, {dut}: {err}") from None
+        gaps = ", ".join(f"{figures[name].seconds * 1e9:.4f}" for name, _, _ in phases.GAPS)
+        print(f"window {window.start * 1e6:g} to {window.stop * 1e6:g} us at vdd {vdd:.4g} V and clock period"
+              f" {period * 1e9:.4f} ns: gaps 13, 31, 24, 42 {gaps} ns, slowest edge {slowest[1]}"
+              f" {slowest[0] * 1e9:.4f} ns at {phases.us(slowest[2])}")
+        found.append(figures)
+
+    # take the least gaps, the mean duty and the worst underlap and edge
+    least = {}
+    for name, (open_port, open_kind), (close_port, close_kind) in phases.GAPS:
+        gap = min((figures[name] for figures in found), key=lambda gap: gap.seconds)
+        least[name] = gap.seconds * 1e9
+        print(f"least {open_port} {open_kind} to {close_port} {close_kind} {least[name]:.4f} ns"
+              f" from {phases.us(gap.at)}")
+    for name in least:
+        print(f"{name} = {least[name]:.6g}")
+    print(f"gap_min_ns = {min(least.values()):.6g}")
+    for name in ("duty1_pct", "duty2_pct"):
+        print(f"{name} = {np.mean([figures[name] for figures in found]):.6g}")
+    for name in ("underlap_ns", "edge_ns"):
+        print(f"{name} = {max(figures[name] for figures in found):.6g}")
+
+
+def runt_figures(arguments):
+    run = open_run(arguments, need_mos=False, windowed=False)
+    dut = arguments.dut
+    waves = clock_waves(run, dut, ("clk", "en", *phases.PHASES, "vdd"))
+    try:
+        found, medians, counts, vdd, (enable, first, count) = phases.runts(run.traces["time"], waves)
+    except InputError as err:
+        raise InputError(f"{run.raw}, {dut}: {err}") from None
+
+    # report each phase, then the first runt
+    for port in phases.PHASES:
+        number = sum(1 for runt in found if runt[1] == port)
+        print(f"{port}: {counts[port]} pulses at {vdd / 2:.4g} V, median {medians[port] * 1e9:.4f} ns,"
+              f" runts {number}")
+    if found:
+        at, port, _, what = found[0]
+        print(f"first runt on {port} at {phases.us(at)}, {what}")
+    else:
+        print(f"no runt in {sum(counts.values())} pulses of the four phases")
+    print(f"en rises at {phases.us(enable)}, first ph1 rises at {phases.us(first)}, {count} clk rises apart")
+
+    worst = min(runt[2] for runt in found) if found else medians["ph1"]
+    print(f"runts = {len(found)}")
+    print(f"runt_worst_ns = {worst * 1e9:.6g}")
+    print(f"first_ph1 = {count}")
+
+
 def saves(arguments):
     output = Path(arguments.out)
     output.unlink(missing_ok=True)
@@ -241,6 +307,16 @@ def main(argv=None):
     run_arguments(command)
     command.add_argument("--dut", default="xdut")
     command.set_defaults(run=rails)
+
+    command = commands.add_parser("phases", help="gaps, duty, underlap and edges of a clkgen's four phases")
+    run_arguments(command)
+    command.add_argument("--dut", default="xdut")
+    command.set_defaults(run=phase_figures)
+
+    command = commands.add_parser("runts", help="runt pulses of a clkgen's phases, and clock edges from en to ph1")
+    run_arguments(command)
+    command.add_argument("--dut", default="xdut")
+    command.set_defaults(run=runt_figures)
 
     command = commands.add_parser("saves", help="an ngspice script that lists every MOS terminal node to save")
     command.add_argument("--cell", required=True)
