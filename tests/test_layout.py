@@ -8,10 +8,11 @@ import pytest
 from conftest import ROOT
 from manystage import layout, sizing, topology
 from manystage.errors import InputError
-from manystage.layout import bank, draw, kit_cells, layers
+from manystage.layout import bank, draw, kit_cells, layers, row
 
 CELL = "doubler_stage"
 SPDT = "spdt"
+ROWS = (*topology.LOGIC, "clkgen")
 SIZING = ROOT / "sizing" / "pump2.json"
 
 spec = importlib.util.spec_from_file_location("rings", ROOT / "rules" / "rings.py")
@@ -37,7 +38,7 @@ def built_spdt(tmp_path_factory):
     return build(tmp_path_factory, SPDT)
 
 
-@pytest.fixture(scope="module", params=[CELL, SPDT])
+@pytest.fixture(scope="module", params=[CELL, SPDT, *ROWS])
 def each_built(request, tmp_path_factory):
     return request.param, build(tmp_path_factory, request.param)
 
@@ -149,3 +150,37 @@ def test_spdt_refuses_a_capacitor_of_two_units(tmp_path):
         layout.build(SPDT, wide, tmp_path)
     print(f"layout: {caught.value}")
     assert "single units" in str(caught.value)
+
+
+def test_logic_rows_share_one_height():
+    sized = sizing.load(SIZING)
+    widest = max(entry["w_um"] / entry["ng"] for name in ROWS for entry in sized["cells"][name]["devices"].values())
+    print(f"layout: widest finger {widest:g} um, row of {row.HEIGHT / 1000:g} um for fingers up to {row.FINGER / 1000:g} um")
+    assert round(widest * 1000) <= row.FINGER
+    for name in ROWS:
+        found, top = layout.draw_cell(name, sized)
+        rails = [shape.box for shape in top.shapes(found.layer(*layers.pin(1))).each()]
+        height = max(box.top for box in rails) - min(box.bottom for box in rails)
+        print(f"layout: {name} rails {height / 1000:g} um apart, {top.bbox().width() / 1000:g} um long")
+        assert len(rails) == 2
+        assert height == row.HEIGHT
+
+
+def test_pmos_on_en_sit_in_a_well_of_their_own():
+    sized = sizing.load(SIZING)
+    for name, count in (("inv", 1), ("invg", 1), ("clkgen", 2)):
+        found, top = layout.draw_cell(name, sized)
+        wells = db.Region(top.begin_shapes_rec(found.layer(*layers.NWELL))).merged()
+        print(f"layout: {name} has {wells.count()} NWells")
+        assert wells.count() == count
+        assert wells.space_check(1800).is_empty()
+
+
+def test_row_refuses_a_finger_too_wide(tmp_path):
+    wide = sizing.load(SIZING)
+    wide["cells"]["inv"]["devices"]["mp_a"].update(w_um=3.0, ng=1)
+    with pytest.raises(InputError) as caught:
+        layout.build("inv", wide, tmp_path)
+    print(f"layout: {caught.value}")
+    assert "more than the row's 2 um" in str(caught.value)
+    assert not any(tmp_path.iterdir())

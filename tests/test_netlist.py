@@ -55,7 +55,8 @@ def test_missing_device_is_refused(tmp_path):
 def test_unknown_cell():
     result = run_cli("layout", "nocell")
     assert result.returncode == 2
-    assert result.stderr.strip() == "manystage layout: unknown cell nocell (cells: doubler_stage, spdt)"
+    assert result.stderr.strip() == ("manystage layout: unknown cell nocell (cells: clkgen, delay, dffr, doubler_stage,"
+                                     " inv, invg, nand2, nor2, nor2g, schmitt, spdt)")
 
 
 def test_wrong_kit_name():

@@ -147,10 +147,20 @@ def test_committed_sizing_is_generated():
 
 
 def test_recorded_ngspice_run_belongs_to_the_committed_sizing():
-    digest = command.hashlib.sha256((ROOT / "sizing/pump2.json").read_bytes()).hexdigest()
-    recorded = compare.load(ROOT / command.COMPARE_PATH, digest)
+    recorded = compare.load(ROOT / command.COMPARE_PATH, command.stage_digest(sizing.load()))
     assert recorded is not None, "sizing/ngspice_ss.json is stale: run manystage size --compare"
     assert "No stage bench run" not in (ROOT / "sizing/report.md").read_text()
+
+
+def test_stage_digest_ignores_the_other_cells():
+    data = sizing.load()
+    other = json.loads(json.dumps(data))
+    other["cells"]["clkgen"]["devices"]["mn_ph1_a"]["w_um"] += 1
+    changed = json.loads(json.dumps(data))
+    changed["cells"]["doubler_stage"]["devices"]["mn_a"]["w_um"] += 1
+    print("stage digest", command.stage_digest(data)[:12])
+    assert command.stage_digest(other) == command.stage_digest(data)
+    assert command.stage_digest(changed) != command.stage_digest(data)
 
 
 def test_stale_or_garbled_record_is_not_taken(tmp_path):

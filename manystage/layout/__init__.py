@@ -4,12 +4,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from manystage import kit
+from manystage import kit, topology
 from manystage.errors import InputError
 from manystage.files import replacing
-from manystage.layout import doubler, kit_cells, picture, spdt
+from manystage.layout import doubler, kit_cells, picture, row, spdt
 
 GENERATORS = {"doubler_stage": doubler.generate, "spdt": spdt.generate}
+GENERATORS.update({name: row.generate for name in (*topology.LOGIC, "clkgen")})
 
 
 def draw_cell(cell_name, sizing):

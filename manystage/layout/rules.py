@@ -8,6 +8,7 @@
 GRID = 0.005
 
 # NWell, section 5.1
+NW_B1 = 1.80
 NW_C1 = 0.62
 NW_D1 = 0.62
 NW_E1 = 0.62

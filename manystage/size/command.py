@@ -10,7 +10,7 @@ from pathlib import Path
 from manystage import kit, netlist, sizing, units
 from manystage.errors import InputError
 from manystage.files import write_atomic
-from manystage.size import compare, optimise, report, spdt
+from manystage.size import compare, logic, optimise, report, spdt
 
 RELEASED_STAGES = (1, 2)
 COMPARE_PATH = Path("sizing/ngspice_ss.json")
@@ -62,6 +62,12 @@ def sizing_text(found, line, inputs):
     )
 
 
+def stage_digest(data):
+    """Hash of the unit cap and the stage's sizing, the only part that the stage bench reads."""
+    stage = json.dumps({"unit_cap": data["unit_cap"], "doubler_stage": data["cells"]["doubler_stage"]}, sort_keys=True)
+    return hashlib.sha256(stage.encode()).hexdigest()
+
+
 def run(arguments):
     stages = _stages(arguments.stages)
     vin = units.positive(arguments.vin, "--vin")
@@ -77,7 +83,8 @@ def run(arguments):
     found, margins, evaluations = optimise.search(goal)
     print(f"size: {evaluations} sizings evaluated, area {optimise.area_um2(found):.0f} um2", flush=True)
     found["cells"]["spdt"] = spdt.sizing()
-    print("size: spdt from fixed rules", flush=True)
+    found["cells"].update(logic.sizing())
+    print("size: spdt, the logic cells and clkgen from fixed rules", flush=True)
 
     # refuse what the layout cannot draw
     from manystage import layout
@@ -88,13 +95,13 @@ def run(arguments):
             layout.draw_cell(name, found)
         except InputError as err:
             raise InputError(f"the layout cannot draw the sizing of {name}: {err}") from None
-    print(f"size: the layout draws {' and '.join(found['cells'])}", flush=True)
+    print(f"size: the layout draws {', '.join(found['cells'])}", flush=True)
 
     # render the sizing and its netlists
     out = Path(arguments.out)
     text = sizing_text(found, line, inputs)
     data = json.loads(text)
-    digest = hashlib.sha256(text.encode()).hexdigest()
+    digest = stage_digest(data)
     netlists = {name: netlist.cell_text(name, data, str(out)) for name in data["cells"]}
 
     # compare with one ngspice run, or take the recorded one for the same sizing

@@ -2,9 +2,9 @@
 
 from dataclasses import replace
 
-from manystage import spec
+from manystage import topology, spec
 from manystage.model import hand
-from manystage.size import optimise, spdt
+from manystage.size import logic, optimise, spdt
 
 RULES = {
     "mn_a": "searched", "mp_a": "searched", "mn_d1b": "searched", "mp_d1b": "searched",
@@ -128,6 +128,20 @@ def render(data, goal, margins, stages, compared, line):
                  f"{entry['units'] * hand.unit_cap(unit['w_um'], unit['l_um'], point.process) * 1e15:.0f} fF")
                 for name, entry in switch["banks"].items()]
         out += _table(("capacitor", "size", "at mos_ss with cap_bcs"), rows)
+        out += [""]
+
+    # clkgen
+    if "clkgen" in data["cells"]:
+        generator = data["cells"]["clkgen"]
+        out += ["## clkgen", "",
+                "clkgen is sized by fixed rules, one a gate, checked by simulation at mos_tt, mos_ss and mos_ff "
+                "(see the clkgen datasheet). The logic cells take the sizes of manystage/size/logic.py.", ""]
+        rows = []
+        for gate, names in topology.cell("clkgen").gates:
+            for name in names:
+                entry = generator["devices"][name]
+                rows.append((name, f"{entry['w_um']:g}", f"{entry['l_um']:g}", entry["ng"], logic.rule(gate)))
+        out += _table(("device", "W (um)", "L (um)", "fingers", "rule of its gate"), rows)
         out += [""]
 
     # pump

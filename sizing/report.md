@@ -106,6 +106,33 @@ The SPDT is sized by fixed rules, one a device, checked by simulation at mos_tt,
 | cp | 1 x 20 x 20 um | 543 fF |
 | cq | 1 x 20 x 20 um | 543 fF |
 
+## clkgen
+
+clkgen is sized by fixed rules, one a gate, checked by simulation at mos_tt, mos_ss and mos_ff (see the clkgen datasheet). The logic cells take the sizes of manystage/size/logic.py.
+
+| device | W (um) | L (um) | fingers | rule of its gate |
+|---|---|---|---|---|
+| mn_n0_a | 0.5 | 1.5 | 1 | long channels: ph1 rises 0.3 ns after ph3 falls, and ph2 rises about 2 ns after clk falls, the time en has to change |
+| mn_n0_b | 0.5 | 1.5 | 1 | long channels: ph1 rises 0.3 ns after ph3 falls, and ph2 rises about 2 ns after clk falls, the time en has to change |
+| mp_n0_a | 0.3 | 1.5 | 1 | long channels: ph1 rises 0.3 ns after ph3 falls, and ph2 rises about 2 ns after clk falls, the time en has to change |
+| mp_n0_b | 0.3 | 1.5 | 1 | long channels: ph1 rises 0.3 ns after ph3 falls, and ph2 rises about 2 ns after clk falls, the time en has to change |
+| mn_ph1_a | 1 | 0.6 | 1 | holds ph1 low against the kick that a rise of en gives it through ph2's PMOS |
+| mp_ph1_a | 2 | 0.5 | 1 | holds ph1 low against the kick that a rise of en gives it through ph2's PMOS |
+| mn_x2b_a | 0.3 | 3 | 1 | the delay cell: ph4 rises and ph3 falls about 1 ns inside the other pair's edges |
+| mp_x2b_a | 0.3 | 2 | 1 | the delay cell: ph4 rises and ph3 falls about 1 ns inside the other pair's edges |
+| mn_x2_a | 0.5 | 0.6 | 1 | sharpens the delayed edge for ph3 |
+| mp_x2_a | 1 | 0.5 | 1 | sharpens the delayed edge for ph3 |
+| mn_ph4_a | 1 | 0.6 | 1 | NMOS as wide as the PMOS, so ph4 falls early in the slow rise of n0 |
+| mn_ph4_b | 1 | 0.6 | 1 | NMOS as wide as the PMOS, so ph4 falls early in the slow rise of n0 |
+| mp_ph4_a | 1 | 0.5 | 1 | NMOS as wide as the PMOS, so ph4 falls early in the slow rise of n0 |
+| mp_ph4_b | 1 | 0.5 | 1 | NMOS as wide as the PMOS, so ph4 falls early in the slow rise of n0 |
+| mn_ph2_a | 1 | 0.6 | 1 | a strong PMOS, so ph2 rises as ph1 falls and both are low for under 0.1 ns |
+| mp_ph2_a | 4 | 0.5 | 2 | a strong PMOS, so ph2 rises as ph1 falls and both are low for under 0.1 ns |
+| mn_ph3_a | 0.5 | 0.6 | 1 | drives one driver input of the stage |
+| mn_ph3_b | 0.5 | 0.6 | 1 | drives one driver input of the stage |
+| mp_ph3_a | 2 | 0.5 | 1 | drives one driver input of the stage |
+| mp_ph3_b | 2 | 0.5 | 1 | drives one driver input of the stage |
+
 ## Pump
 
 2 stage(s) in series, by the plan's equations, without the select logic, clocks or SPDTs:

@@ -46,6 +46,70 @@ python3 rules/rings.py build/gds/spdt.gds --require-mim --require-tub
 
 `tests/test_layout.py` builds the cell and checks the labels, repeatable output and the rings. It also checks that the row holds exactly two active units, one for each coupling capacitor, and that a capacitor of more than one unit is refused.
 
+## Logic cells and clkgen
+
+The 3.3 V logic cells (inv, nand2, nor2, invg, nor2g, delay, schmitt and dffr) and the clock generator clkgen are drawn by one generator, `row.py`. Each cell is a single row between a Metal1 vss rail on a ptap strip at the bottom and a Metal1 vdd rail at the top. The NMOS sit on the substrate. The PMOS sit in an NWell without nBuLay along the top of the row, and an N+ tie under the vdd rail ties the well to vdd. One ThickGateOx shape covers all the transistors. You build a cell with `python3 -m manystage.layout clkgen` (or the name of a logic cell), which writes `build/gds/clkgen.gds` and its picture.
+
+Every cell has the same row height, 13.27 um from the bottom of the vss rail to the top of the vdd rail. It is set by the widest finger that the logic sizing rules use (2 um, for the NMOS and the PMOS alike), and a cell whose sizing has a wider finger is refused with `InputError`. The NMOS are aligned at their top edges and the PMOS at their bottom edges, so that every gate pad of a kind lies on one track of the router's grid.
+
+The gates are placed west to east in the order that `manystage/topology.py` lists them. Within a gate, each NMOS is paired with the PMOS above it, in the order listed, and every pair has a gate column on its west side. Sources on vss and vdd join their rail on Metal1. Every other terminal ends on Metal2: the gates on pads in the gate column, the drains on the drain bars between the NMOS and the PMOS, and the other sources (such as en, or the node between two series devices) on pads over their source bars. The pads are centred on points of the router's grid (0.5 um pitch), and `route.py` wires every net except the rails on Metal2 to Metal4.
+
+The PMOS whose body is on en (in invg, nor2g and the ph2 and ph3 gates of clkgen) sit in an NWell of their own, which is kept 1.8 um (NW.b1) from the vdd NWell. The vdd tie stops short of it while the vdd rail runs on above it on Metal1. The en NWell is tied to en by N+ under the source bars of those of its PMOS whose source is on en. A cell whose en NWell holds no such PMOS is refused.
+
+A gate or drain on a rail is tied to that rail by a Metal3 strap, which the router avoids. Only the feedback pair of the schmitt cell has such terminals.
+
+### Logic cell ports
+
+In every logic cell, vdd and vss are labelled at the west ends of their rails, and every other port on the westmost of its Metal2 pads or drain bars (the lower one where an NMOS and a PMOS start level).
+
+### clkgen ports
+
+| Port | Metal | Place |
+| --- | --- | --- |
+| clk | Metal2 | gate pad of mn_n0_a, at the west end of the row |
+| en | Metal2 | gate pad of mn_n0_b |
+| ph1, ph2, ph3, ph4 | Metal2 | drain bar of mn_ph1_a, mn_ph2_a, mn_ph3_a and mn_ph4_a |
+| vdd | Metal1 | west end of the upper rail |
+| vss | Metal1 | west end of the lower rail |
+
+### Checking the logic cells and clkgen
+
+The cells must pass the kit's DRC and Magic LVS through signoff:
+
+```
+signoff run signoff/logic.toml --only drc,lvs
+signoff run signoff/clkgen.toml --only drc,lvs
+```
+
+`tests/test_layout.py` builds every cell and checks the labels and repeatable output. It also checks that all the cells have the same row height, that the PMOS on en sit in an NWell of their own, and that a finger wider than the row holds is refused.
+
+## Router
+
+`route.py` joins the pins of named nets with Manhattan wires on Metal2, Metal3 and Metal4, and draws Via2 and Via3 between them and onto the pins. You give it the box that the wires must stay inside, the existing shapes as obstacles and the pins of each net. An unnamed obstacle blocks every net, and an obstacle with a net name blocks only the other nets. Pins lie on Metal2 to Metal4, so a generator brings a Metal1 terminal up to Metal2 itself.
+
+```
+router = route.Router(area)
+router.obstacle(3, strap, net="vss")
+router.pin("q", 2, pad)
+routed = router.route()
+routed.draw(canvas)
+```
+
+All three metals share one track grid with its origin at `route.ORIGIN`. Metal2 and Metal4 prefer horizontal runs and Metal3 vertical runs. The geometry comes from `rules.py`:
+
+| Quantity | Value | Rule |
+| --- | --- | --- |
+| wire width | 0.20 um | MN_A, section 5.17 |
+| via pad | 0.29 um square | VN_A and VN_C1, section 5.20 |
+| track pitch | 0.50 um | via pad plus MN_B (0.21 um) |
+| lone via pad | 0.29 x 0.50 um | MN_D (0.144 um2), grown along the preferred direction |
+
+At this pitch a via pad on one track keeps the spacing to a pad or a wire on the next. The router keeps 0.24 um (MN_E) from metal wider than 0.39 um and 0.60 um (MN_F) from metal wider than 10 um. A pin that is reached by a via must cover `route.access(metal)` around a grid point, and a long bar is reached wherever the 0.2 um wire of a track overlaps it. A wire joins a shape of its own net only with its whole width over it, because a wire that clips a corner leaves a neck narrower than the least width. The router sees metal only, so it does not keep its cuts clear of Via2 and Via3 cuts of your own.
+
+The nets are routed in a fixed order, the smallest span first. Each net grows from its first pin, and the nearest pin not yet reached is joined next by an A* search over the grid that charges for vias and for runs against a metal's preferred direction. When a net finds no path, it is moved to the front and every net is routed again, at most once for each net. The same input always gives the same shapes.
+
+Before `route()` returns, `route.check` tests the drawn shapes with klayout.db regions. Every net's pins, wires and vias must form one piece, and no net may touch another net or an unnamed obstacle or come closer to it than the metal's spacing (including the wide-metal spacing). An open, a short or a net that cannot be routed raises `InputError` with the names of the nets. You can also call `route.check` on your own shapes by net. `tests/test_route.py` routes two crossing nets and a detour, and plants a short, an open and a net without a route.
+
 ## Building
 
 Run this from the repository root:
