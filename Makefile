@@ -1,6 +1,9 @@
 # manystage
 
-CELLS := doubler_stage spdt
+# every drawn cell, the cells with capacitor banks and tubs, and the sign-off configurations
+CELLS := doubler_stage spdt inv nand2 nor2 invg nor2g delay schmitt dffr clkgen
+RING_CELLS := doubler_stage spdt
+CONFIGS := doubler_stage spdt logic clkgen
 VENV := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
@@ -31,13 +34,13 @@ gds:
 	for cell in $(CELLS); do $(STEP) $(PY) -m manystage.cli layout $$cell || exit 1; done
 
 rings:
-	for cell in $(CELLS); do $(STEP) $(PY) rules/rings.py --require-mim --require-tub build/gds/$$cell.gds || exit 1; done
+	for cell in $(RING_CELLS); do $(STEP) $(PY) rules/rings.py --require-mim --require-tub build/gds/$$cell.gds || exit 1; done
 
 sim: netlists
 	$(STEP) $(PY) -m manystage.cli sim --bench stage --corners mos_tt,mos_ss,mos_ff -j $(JOBS)
 
 signoff: netlists gds
-	for cell in $(CELLS); do $(STEP) signoff run signoff/$$cell.toml || exit 1; cat build/signoff/$$cell/spec/table.md; done
+	for config in $(CONFIGS); do $(STEP) signoff run signoff/$$config.toml || exit 1; cat build/signoff/$$config/spec/table.md; done
 
 run: venv
 	$(MAKE) size signoff

@@ -9,6 +9,8 @@ from manystage import kit, sizing, topology
 from manystage.errors import InputError
 
 SIGNOFF_CONFIGS = Path("signoff")
+# the logic cells are signed off together in one configuration
+LIBRARY = "logic"
 
 
 def _cell_name(name):
@@ -52,7 +54,7 @@ def cmd_sim(arguments):
 
 
 def cmd_signoff(arguments):
-    name = _cell_name(arguments.cell)
+    name = arguments.cell if arguments.cell == LIBRARY else _cell_name(arguments.cell)
     config = SIGNOFF_CONFIGS / f"{name}.toml"
     if not config.is_file():
         raise InputError(f"{config}: no sign-off configuration for {name}")
@@ -96,7 +98,7 @@ def parser():
     command.add_argument("--out", default="build/sim")
     command.set_defaults(run=cmd_sim)
 
-    command = commands.add_parser("signoff", help="run signoff on signoff/CELL.toml")
+    command = commands.add_parser("signoff", help="run signoff on signoff/CELL.toml (logic for the logic cells)")
     command.add_argument("cell")
     command.set_defaults(run=cmd_signoff)
     return top

@@ -28,7 +28,7 @@ def configuration(path, seen=()):
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: not TOML ({error})") from None
 
-    merged = {"bench": [], "corner": [], "spec": []}
+    merged = {"bench": [], "corner": [], "spec": [], "cell": []}
     includes = data.get("include", [])
     if isinstance(includes, str):
         includes = [includes]
@@ -48,6 +48,11 @@ def configuration(path, seen=()):
         if not isinstance(entries, list) or not all(isinstance(entry, dict) and "name" in entry for entry in entries):
             raise InputError(f"{path}: every [[{key}]] needs a name")
         merged[key] += entries
+    library = data.get("library", {})
+    cells = library.get("cells", []) if isinstance(library, dict) else None
+    if not isinstance(cells, list) or not all(isinstance(name, str) for name in cells):
+        raise InputError(f"{path}: [library] cells must be a list of cell names")
+    merged["cell"] += [{"name": name} for name in cells]
     return merged
 
 

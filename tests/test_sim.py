@@ -221,7 +221,7 @@ def test_empty_name_fails(stand_in):
 
 def test_bench_of_a_cell_without_configuration_fails(stand_in):
     print("running a bench whose cell has no configuration")
-    with pytest.raises(InputError, match="nocell.toml: no sign-off configuration for cell nocell"):
+    with pytest.raises(InputError, match="orphan.toml: bench lonely names cell nocell, which the configuration does not hold"):
         batch.run(arguments(stand_in, bench="lonely"), CONFIGS)
     assert calls(stand_in) == []
 

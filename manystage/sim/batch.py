@@ -102,16 +102,24 @@ def plan(benches, corners, configs):
     if not files:
         raise InputError(f"{configs}: no sign-off configuration")
 
-    # find the cell of every bench
-    owners = {}
+    # find the configuration of every bench (a library's benches name its cells, not the file)
+    owners, strays = {}, {}
     for path in files:
-        for entry in spec.configuration(path)["bench"]:
-            owners.setdefault(entry["name"], set()).add(entry.get("cell") or path.stem)
+        merged = spec.configuration(path)
+        held = {path.stem, *(entry["name"] for entry in merged["cell"])}
+        for entry in merged["bench"]:
+            named = entry.get("cell") or path.stem
+            stray = [cell for cell in ([named] if isinstance(named, str) else named) if cell not in held]
+            if stray:
+                strays[entry["name"]] = f"{path}: bench {entry['name']} names cell {stray[0]}, which the configuration does not hold"
+            owners.setdefault(entry["name"], set()).add(path.stem)
     for bench in benches:
         if bench not in owners:
             raise InputError(f"unknown bench {bench} (benches in {configs}: {', '.join(sorted(owners)) or 'none'})")
+        if bench in strays:
+            raise InputError(strays[bench])
         if len(owners[bench]) > 1:
-            raise InputError(f"bench {bench} belongs to more than one cell in {configs}: {', '.join(sorted(owners[bench]))}")
+            raise InputError(f"bench {bench} belongs to more than one configuration in {configs}: {', '.join(sorted(owners[bench]))}")
 
     # group the benches by cell
     cells = {}

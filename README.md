@@ -6,9 +6,11 @@ stimulator supply. Its first release, pump2, is two cross-coupled voltage double
 each with a PMOS bypass switch driven by an HV-SPDT level shifter, so that the output can be VIN,
 2 VIN or 3 VIN while no device terminal sees more than the 3.3 V supply.
 
-This release holds two cells from sizing to a signed-off layout: the doubler stage
-(doubler_stage) and the HV-SPDT (spdt), whose datasheets are in datasheets/. Everything else
-that the specification names stands in signoff/pending with its reason.
+This release holds these cells from sizing to a signed-off layout: the doubler stage
+(doubler_stage), the HV-SPDT (spdt), the 3.3 V logic cells (inv, nand2, nor2, invg, nor2g,
+delay, schmitt and dffr) and the gated four-phase clock generator (clkgen). Their datasheets are
+in datasheets/, the logic cells sharing one. Everything else that the specification names stands
+in signoff/pending with its reason.
 
 ## Set-up
 
@@ -47,14 +49,21 @@ signed off.
                                        # benches through signoff sim, figures in build/sim/results.csv
     manystage sim --bench rails,span,domino,collapse --corners mos_tt,mos_ss,mos_ff
                                        # the SPDT's benches
+    manystage sim --bench phases,gate,stage_clocked --corners mos_tt,mos_ss,mos_ff
+                                       # clkgen's benches
+    manystage sim --bench logic_gates,logic_delay,logic_schmitt,logic_dffr
+                                       # the logic cells' benches
     manystage layout doubler_stage     # build/gds/doubler_stage.gds and a PNG picture
-    manystage layout spdt              # build/gds/spdt.gds and a PNG picture
+    manystage layout clkgen            # likewise for spdt, clkgen and every logic cell
     manystage signoff spdt             # signoff run signoff/spdt.toml, unchanged
+    manystage signoff logic            # signoff run signoff/logic.toml, all the logic cells
 
 `size` searches the doubler stage at mos_ss with cap_bcs against the stage rows of
 signoff/doubler_stage.toml, each held with a margin, for the least area of plates and devices.
 The SPDT's devices come from fixed rules (manystage/size/spdt.py), and
-`python3 -m manystage.model.spdt` prints its hand figures.
+`python3 -m manystage.model.spdt` prints its hand figures. The logic cells and clkgen take fixed
+sizes as well (manystage/size/logic.py), and `python3 -m manystage.model.clkgen` prints the hand
+count of clkgen's delay chain.
 It runs in well under a minute, and the same input gives the same bytes. `size --compare` also
 runs the stage bench once at mos_ss on the schematic and records the figures beside the hand
 figures in sizing/report.md. `--stages 3` is refused, because the third stage is a later
@@ -85,6 +94,7 @@ manystage/topology.py, from which both views are written.
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations, the locked limits copies and the pending list |
 | rules/ | the project's own layout rule check (dummy and guard rings) |
+| manystage/layout/ | the layout generators, with the router that wires the logic cells and clkgen |
 | datasheets/ | one per cell |
 | doc/ | the design review table and the simulation budget |
 | tests/ | pytest, with tests/cases/ (inputs the project writes), tests/faults/ (planted faults) |
