@@ -43,6 +43,28 @@ Xrp3 dp3 gp 0 0 sg13_hv_pmos w={wdev} l={lp3} ng={ndev}
 Xrp4 dp4 gp 0 0 sg13_hv_pmos w={wdev} l={lp4} ng={ndev}
 Xrp5 dp5 gp 0 0 sg13_hv_pmos w={wdev} l={lp5} ng={ndev}
 
+* saturation current at |Vgs| = |Vds| = vdd, body on source
+Vsn1 sn1 0 {vdd}
+Xin1 sn1 gn 0 0 sg13_hv_nmos w={wdev} l={ln1} ng={ndev}
+Vsn2 sn2 0 {vdd}
+Xin2 sn2 gn 0 0 sg13_hv_nmos w={wdev} l={ln2} ng={ndev}
+Vsn3 sn3 0 {vdd}
+Xin3 sn3 gn 0 0 sg13_hv_nmos w={wdev} l={ln3} ng={ndev}
+Vsn4 sn4 0 {vdd}
+Xin4 sn4 gn 0 0 sg13_hv_nmos w={wdev} l={ln4} ng={ndev}
+Vsn5 sn5 0 {vdd}
+Xin5 sn5 gn 0 0 sg13_hv_nmos w={wdev} l={ln5} ng={ndev}
+Vsp1 sp1d 0 {-vdd}
+Xip1 sp1d gp 0 0 sg13_hv_pmos w={wdev} l={lp1} ng={ndev}
+Vsp2 sp2d 0 {-vdd}
+Xip2 sp2d gp 0 0 sg13_hv_pmos w={wdev} l={lp2} ng={ndev}
+Vsp3 sp3d 0 {-vdd}
+Xip3 sp3d gp 0 0 sg13_hv_pmos w={wdev} l={lp3} ng={ndev}
+Vsp4 sp4d 0 {-vdd}
+Xip4 sp4d gp 0 0 sg13_hv_pmos w={wdev} l={lp4} ng={ndev}
+Vsp5 sp5d 0 {-vdd}
+Xip5 sp5d gp 0 0 sg13_hv_pmos w={wdev} l={lp5} ng={ndev}
+
 * constant-current threshold: each device diode-connected on icc per square
 Itn1 0 tn1 {icc*wdev/ln1}
 Itn2 0 tn2 {icc*wdev/ln2}
@@ -153,6 +175,28 @@ echo "pmos_l2_ron_ohm_um = $&ron_p2"
 echo "pmos_l3_ron_ohm_um = $&ron_p3"
 echo "pmos_l4_ron_ohm_um = $&ron_p4"
 echo "pmos_l5_ron_ohm_um = $&ron_p5"
+
+* saturation current in uA per um
+let isat_n1 = -i(vsn1)*1e6/w_um
+let isat_n2 = -i(vsn2)*1e6/w_um
+let isat_n3 = -i(vsn3)*1e6/w_um
+let isat_n4 = -i(vsn4)*1e6/w_um
+let isat_n5 = -i(vsn5)*1e6/w_um
+let isat_p1 = i(vsp1)*1e6/w_um
+let isat_p2 = i(vsp2)*1e6/w_um
+let isat_p3 = i(vsp3)*1e6/w_um
+let isat_p4 = i(vsp4)*1e6/w_um
+let isat_p5 = i(vsp5)*1e6/w_um
+echo "nmos_l1_idsat_ua_um = $&isat_n1"
+echo "nmos_l2_idsat_ua_um = $&isat_n2"
+echo "nmos_l3_idsat_ua_um = $&isat_n3"
+echo "nmos_l4_idsat_ua_um = $&isat_n4"
+echo "nmos_l5_idsat_ua_um = $&isat_n5"
+echo "pmos_l1_idsat_ua_um = $&isat_p1"
+echo "pmos_l2_idsat_ua_um = $&isat_p2"
+echo "pmos_l3_idsat_ua_um = $&isat_p3"
+echo "pmos_l4_idsat_ua_um = $&isat_p4"
+echo "pmos_l5_idsat_ua_um = $&isat_p5"
 
 * threshold in V, swing in mV per decade, body-effect coefficient in V^0.5
 let vt_n1 = v(tn1)

@@ -331,3 +331,114 @@ Cells table (Cp and Cq driven by set and reset pulses, a string from both latch 
 paragraph on the diode string (weak long pull-ups on both sides), the select paragraph of the
 Circuit section (repeating the commanded pulse as a refresh) and the fixes of DR-2 and DR-6.
 The SPDT datasheet describes the cell as built.
+
+Findings of the review of clkgen
+--------------------------------
+
+clkgen gates a four-phase generator of 20 MOS, so that pump2's two generators stay within 40
+(the architecture's budget). The chain that makes ph1 and ph4 is gated by en at its input NAND,
+and ph2 and ph3 take their pull-up from en, so all four rest low while en is low. A static
+generator needs 26 MOS, because ph2 and ph3 must then be gated by an inverted en. One fresh
+reviewer read the proposal as first written (ph2 and ph3 PMOS in the vdd NWell, a short NAND
+pull-down, ph1 held by a 0.5 um NMOS) and checked it by simulation on the schematic with a real
+doubler_stage, over the three corners, 3.0 to 3.6 V and 0 to 85 C (exploratory decks outside the
+repository). The cell as built takes the fixes below. The figures in the last column are the
+project's rows in signoff/clkgen.toml, which `signoff run` judges after extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR6-1
+     - The gap from a fall of ph4 to the rise of ph2 was 0.17 to 0.34 ns against 0.3 ns,
+       because both edges came from the slow rise of n0.
+     - high
+     - ph4's NMOS as wide as its PMOS, so ph4 falls early in that rise, and each of the four
+       gaps is a row of its own at 0.3 ns.
+     - rows phases_gap_13, _31, _24 and _42; faults no_overlap_delay (fails phases_gap_24) and
+       short_nand (fails phases_gap_31).
+   * - DR6-2
+     - A 0.3 ns rise of en lifted ph1 to 0.36 to 0.41 V through the gate of ph2's PMOS, which
+       the runts measure counts as a runt.
+     - high
+     - ph1's NMOS from 0.5 to 1 um.
+     - row gate_runts, with en from the real enable path (DR6-4).
+   * - DR6-3
+     - With en low, ph2 and ph3 settled at 0.8 to 1.1 V, pulled up by their drain junctions in
+       the vdd NWell, and each bypassed stage drew 9 to 38 uA through its driver inputs.
+     - high
+     - The PMOS fed from en sit in an NWell on en, so every leak of their drains pulls
+       towards 0 V.
+     - rows rest_level and rest_current (operating points with en low, clk low and high).
+       0 and 85 C: row manystage:crossings.
+   * - DR6-4
+     - The en contract (en changes after a fall of clk and before ph2 would rise) was
+       checked only with an ideal en, without the flip-flop, the clock inverter, the wire or
+       clock skew.
+     - medium
+     - The gate bench drives en as select will: a dffr clocked by an inverted clk whose
+       branch arrives 0.3 ns early or late, two inverters and 100 fF. n0's pull-up was
+       weakened (0.3/1.5 um) to give en about 2 ns.
+     - rows gate_late_margin and gate_early_margin at skew -0.3 and 0.3 ns; the rule for
+       select is row pump2:case:clkgen_enable.
+   * - DR6-5
+     - An en fall 0.1 to 0.35 ns past the window cut ph2 and left it near 1 V for more than
+       2 us.
+     - medium
+     - DR6-3 brings the level down to 0.2 to 0.3 V; the margin of DR6-4 keeps en inside.
+     - row gate_late_margin.
+   * - DR6-6
+     - en acts as a clock line: a 1 ns spike on en drives ph2, ph3 and their bottom plates
+       high, and an asynchronous reset of the enable flop moves en at a random time.
+     - medium
+     - select drives each en straight from a flip-flop through two inverters and resets that
+       flop only while en is low.
+     - row pump2:case:clkgen_enable (select is not built).
+   * - DR6-7
+     - The planned fault could not turn a failing row into a failing row, and no fault touched
+       the turn-off gaps.
+     - medium
+     - DR6-1, and a second fault that gives the input NAND the library nand2's sizes.
+     - faults no_overlap_delay and short_nand in signoff/clkgen.toml.
+   * - DR6-8
+     - The 0.5 ns sign-off step moved the gaps by 0.03 to 0.12 ns and read the ph1 and ph2
+       underlap as about 0.
+     - medium
+     - The phases and gate benches run with a 0.05 ns step. Against 0.5 ns on the schematic
+       it moved the gaps by up to 0.05 ns, the underlap by 0.04 ns and the edge by 0.1 ns.
+     - benches/phases.sp and benches/gate.sp; the simulation budget page.
+   * - DR6-9
+     - Duty, underlap and edges meet their rows and the stage's needs from 3.0 to 3.6 V and 0
+       to 85 C.
+     - low
+     - None needed.
+     - rows phases_duty1, phases_duty2, phases_underlap, phases_edge.
+   * - DR6-10
+     - The benches took only 3.3 V and 27 C, with separate ideal supplies for the generator
+       and the stage.
+     - low
+     - The generator, the stage and the enable path share one supply. 3.0 and 3.6 V and 0 and
+       85 C stay with the crossings outside CI.
+     - row manystage:crossings.
+   * - DR6-11
+     - en supplies ph2 and ph3, so it dips to 2.7 to 3.1 V as they rise when a flop drives it
+       directly.
+     - low
+     - The two inverters of DR6-4 drive en.
+     - gate bench.
+   * - DR6-12
+     - No cheaper or safer arrangement fits in 20 MOS; retiming en inside clkgen needs a latch
+       of 8 MOS or more.
+     - low
+     - The 26-MOS static generator stays the fallback.
+     - none.
+
+The architecture's text differs from clkgen as built in three places: the PMOS of ph2 and ph3 sit
+in an NWell on en, not on VDD (Cells); the phases and gate benches run with a 0.05 ns step, not
+the 0.5 ns of every other bench (CI and budgets); and select must change each en only within the
+window after a fall of clk that the clkgen datasheet gives.

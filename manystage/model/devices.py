@@ -21,7 +21,7 @@ PROCESSES = ("tt", "ss", "ff")
 PREFIX = {kit.NMOS: "nmos", kit.PMOS: "pmos"}
 CONDITIONS = ("vds_v", "swing_v", "w_um", "ng", "vt_na_per_square", "surface_potential_v", "body_bias_v")
 PER_MODEL = ("drain_ff_per_um", "swing_mv_per_dec", "gamma_sqrt_v")
-KEYS = ("ron_ohm_um", "gate_ff_per_um", "drain_ff_per_um", "vt_v", "swing_mv_per_dec", "gamma_sqrt_v")
+KEYS = ("ron_ohm_um", "idsat_ua_per_um", "gate_ff_per_um", "drain_ff_per_um", "vt_v", "swing_mv_per_dec", "gamma_sqrt_v")
 TEMP_C = 27
 
 
@@ -41,11 +41,12 @@ def sweep(process, run_dir):
     # collect each model's lengths in the order the bench numbers them
     models = {}
     for model, prefix in PREFIX.items():
-        lengths, ron, gate, vt = [], [], [], []
+        lengths, ron, idsat, gate, vt = [], [], [], [], []
         index = 1
         while f"{prefix}_l{index}_um" in found:
             lengths.append(found[f"{prefix}_l{index}_um"])
             ron.append(figure(found, f"{prefix}_l{index}_ron_ohm_um", where))
+            idsat.append(figure(found, f"{prefix}_l{index}_idsat_ua_um", where))
             gate.append(figure(found, f"{prefix}_l{index}_gate_ff_um", where))
             vt.append(figure(found, f"{prefix}_l{index}_vt_v", where))
             index += 1
@@ -54,6 +55,7 @@ def sweep(process, run_dir):
         models[model] = {
             "l_um": lengths,
             "ron_ohm_um": ron,
+            "idsat_ua_per_um": idsat,
             "gate_ff_per_um": gate,
             "drain_ff_per_um": figure(found, f"{prefix}_drain_ff_um", where),
             "vt_v": vt,
@@ -159,6 +161,13 @@ def ron(model, w_um, l_um, process, path=DATA):
     data = device_data(model, process, path)
     w_um = positive(w_um, f"{model} width")
     return along(data["l_um"], data["ron_ohm_um"][process], l_um, model) / w_um
+
+
+def idsat(model, w_um, l_um, process, path=DATA):
+    """Saturation current in A at |Vgs| = |Vds| = 3.3 V, body on source."""
+    data = device_data(model, process, path)
+    w_um = positive(w_um, f"{model} width")
+    return along(data["l_um"], data["idsat_ua_per_um"][process], l_um, model) * w_um * 1e-6
 
 
 def gate_cap(model, w_um, l_um, process, path=DATA):

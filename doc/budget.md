@@ -108,6 +108,43 @@ runs of rails at mos_tt, and span, domino and collapse at 3 corners) and 9 more 
 short_diodes entries, about 4.5 CPU minutes. `signoff run signoff/spdt.toml` took 44 s of wall
 time and 3 min 43 s of CPU on 8 cores on 2026-12-22 (spec 29 s, faults 14 s, drc 6 s).
 
+## logic cells
+
+The logic cells are signed off together on Magic's netlists with parasitics "rc". Their benches
+are a few tens of MOS each and short, so the sign-off is dominated by the dffr's setup and hold
+searches, which rerun the transient 49 times at each corner. In `signoff run
+signoff/logic.toml` of 2026-12-22 (8 cores, SIGNOFF PASS, 28 s of wall time and 1 min 18 s of
+CPU) the runs took these times, from each run folder's deck to its log.
+
+| bench | runs | seconds per run |
+|---|---|---|
+| logic_gates | 3 | 2 to 3 |
+| logic_delay | 3 | 1 |
+| logic_schmitt | 3 | 2 to 4 |
+| logic_dffr | 3 | 24 to 25 |
+
+## clkgen
+
+Every clkgen bench drives a real doubler_stage, which signoff extracts with parasitics "rc"
+(68 MOS and about 850 wiring resistors), so the stage costs far more than the generator's 20
+MOS. The phases and gate benches run with a 0.05 ns step and the stage_clocked bench with 0.2 ns,
+because the gaps, the underlap and the stage's terminal voltage need it (clkgen datasheet,
+Benches). `signoff run signoff/clkgen.toml` of 2026-12-22 (8 cores, SIGNOFF PASS) took these
+times, measured as above while the runs shared the machine.
+
+| bench | simulated us | runs | seconds per run |
+|---|---|---|---|
+| phases | 0.6 | 3 | 29 to 35 |
+| gate (two clock skews) | 0.5 | 6 | 33 to 43 |
+| rest (two operating points) | 0 | 3 | 1 to 5 |
+| stage_clocked | 6 | 3 | 78 to 82 |
+| the two faults on phases | 0.6 | 6 | about 30 |
+
+That is about 13 CPU minutes of simulation. The whole run took 2 min 48 s of wall time and
+12 min 50 s of CPU, with DRC, LVS and extraction of clkgen, doubler_stage, inv and dffr. At the
+0.5 ns step the stage_clocked runs took 54 to 62 s each, and the phases runs were shorter still
+at 0.5 ns, but their figures moved by up to 0.14 V and 0.05 ns (clkgen datasheet).
+
 ## sizing
 
 `manystage size` evaluates about 20,000 sizings (seeded differential evolution, population 8
@@ -135,14 +172,17 @@ section CI and budgets.
 | overstress faults on their short rows (merged) | 9 to 13 | 9 | 22.7 |
 | doubler_stage ("rc", measured) | 6 | 6 | 3.8 |
 | spdt ("rc", measured, with its faults) | 2.1 to 3.5 | 84 | 4.5 |
-| clkgen, select and the logic cells ("rc", estimated) | 5 to 10 | about 10 | 6 |
+| clkgen and the logic cells ("rc", measured) | 0.5 to 6 | 36 | 16 |
+| select ("rc", estimated at its budget of 100 MOS) | 5 to 10 | about 6 | 4 |
 | fit check, four pump2 points on the schematic | 5 | 4 | 4.6 |
-| total | | about 140 | 135 |
+| total | | about 170 | 149 |
 
-The clkgen and select row takes each cell at its MOS budget (40 and 100) at three corners, at
-doubler_stage's 0.085 s per MOS and simulated us. 135 CPU minutes are about 18 minutes of wall time on 8 cores,
-where the select run of about 10 minutes at one corner sets the floor, and about 72 minutes on
-2 cores once layout, DRC, LVS and the tests are added. CI therefore does not yet fit 60 minutes
+The select row takes the cell at its MOS budget of 100 at three corners, at doubler_stage's
+0.085 s per MOS and simulated us. The clkgen and logic row is measured (sections above); it is
+larger than the first estimate, because every clkgen bench carries an extracted doubler_stage
+and runs at a finer step. 149 CPU minutes are about 20 minutes of wall time on 8 cores, where
+the select run of about 10 minutes at one corner sets the floor, and about 80 minutes on 2 cores
+once layout, DRC, LVS and the tests are added. CI therefore does not yet fit 60 minutes
 on a 2-core machine with pump2, and manystage:budget:ci_2core stays in signoff/pending. The
 levers, in this order, are fewer switching devices in pump2 (one four-phase generator gated per
 stage and the least logic that select allows), settle phases set by count from one measurement
