@@ -303,20 +303,16 @@ def main(argv=None):
     command.add_argument("--figure", default="vterm_max_v")
     command.set_defaults(run=vterm)
 
-    command = commands.add_parser("rails", help="settled |out - vh| and |out - vl| of an spdt, and its vterm")
-    run_arguments(command)
-    command.add_argument("--dut", default="xdut")
-    command.set_defaults(run=rails)
-
-    command = commands.add_parser("phases", help="gaps, duty, underlap and edges of a clkgen's four phases")
-    run_arguments(command)
-    command.add_argument("--dut", default="xdut")
-    command.set_defaults(run=phase_figures)
-
-    command = commands.add_parser("runts", help="runt pulses of a clkgen's phases, and clock edges from en to ph1")
-    run_arguments(command)
-    command.add_argument("--dut", default="xdut")
-    command.set_defaults(run=runt_figures)
+    # measures of one instance
+    for name, run, text in (
+        ("rails", rails, "settled |out - vh| and |out - vl| of an spdt, and its vterm"),
+        ("phases", phase_figures, "gaps, duty, underlap and edges of a clkgen's four phases"),
+        ("runts", runt_figures, "runt pulses of a clkgen's phases, and clock edges from en to ph1"),
+    ):
+        command = commands.add_parser(name, help=text)
+        run_arguments(command)
+        command.add_argument("--dut", default="xdut")
+        command.set_defaults(run=run)
 
     command = commands.add_parser("saves", help="an ngspice script that lists every MOS terminal node to save")
     command.add_argument("--cell", required=True)
