@@ -194,7 +194,9 @@ clkgen_power (48.5 uW against 50 uW at mos_ff) and phases_duty1 (52.97 % against
 The stage clocked by clkgen gives 67.9 to 68.2 % against 69.6 to 70.1 % with ideal clocks
 (doubler_stage datasheet), so the generator and its edges cost about 2 points. The rest rows
 come from operating points in which ph2 and ph3 float, so they land on 0 V at some corners and
-near 0.2 V at others, and both stay under their limits. The whole run took 2 min 48 s of wall
+near 0.2 V at others, and they are not repeatable from run to run: the CI run of the same commit
+gave 0.202 V and 0.0002 uA at mos_ss where the table gives 0.202 V and 0.399 uA. Both stay
+under their limits. The whole run took 2 min 48 s of wall
 time and 12 min 50 s of CPU on 8 cores.
 
 ## Layout

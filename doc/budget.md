@@ -85,6 +85,17 @@ sign-off and documents (0422d3c), each in a fresh clone with an empty HOME.
 
 The spdt's sign-off peaked at 0.69 GB, doubler_stage's again at 2.7 GB.
 
+With the logic cells and clkgen in, whole CI runs were made on 2026-12-22 on the commit that
+brought their sign-off (11a8c31 for 8 cores, 4a0fdb5 for 2 cores), each in a fresh clone
+with an empty HOME.
+
+| run | wall time | pytest | size and netlists (fresh) | stage bench through manystage sim | doubler_stage | spdt | logic cells | clkgen |
+|---|---|---|---|---|---|---|---|---|
+| 8 cores | 455 s | 93 s | 15 s | 12 s | 61 s | 65 s | 22 s | 145 s |
+| 2 cores (`taskset -c 0,1`) | 943 s | 101 s | 15 s | 29 s | 174 s | 149 s | 47 s | 392 s |
+
+clkgen's sign-off peaked at 4.5 GB in one process of the sign-off, the logic cells' at 0.41 GB.
+
 ## spdt
 
 The SPDT is signed off on Magic's netlist with parasitics "rc", which holds 31 MOS (one per
