@@ -441,8 +441,8 @@ project's rows in signoff/clkgen.toml, which `signoff run` judges after extracti
 One case was found after the review, in the sign-off runs themselves. The rest bench reads
 operating points in which ph2, ph3 and the en NWell float, and two runs of the same commit gave
 0.399 uA and 0.0002 uA for rest_current at mos_ss (both under 1 uA). The row still catches the
-reviewed failure (9 to 38 uA), but its figure is not repeatable, so the clkgen datasheet gives
-both.
+failure that the review found (9 to 38 uA), but its figure is not repeatable, so the clkgen
+datasheet gives both.
 
 The architecture's text differs from clkgen as built in three places: the PMOS of ph2 and ph3 sit
 in an NWell on en, not on VDD (Cells); the phases and gate benches run with a 0.05 ns step, not
