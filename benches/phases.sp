@@ -22,9 +22,7 @@ Cout out 0 50p
 
 .csparam tstart={6*tper}
 .csparam tstop={6*tper+window}
-.csparam tfall={6*tper+tper/2}
 .csparam tmax={tmax}
-.csparam half={vdd/2}
 
 .control
 set num_threads=1
@@ -35,12 +33,6 @@ let supply = -(v(vgen)*i(vgen) + v(en)*i(ven) + v(clk)*i(vclk))
 meas tran power avg supply from=$&tstart to=$&tstop
 let pgen_uw = 1e6*power
 echo "pgen_uw = $&pgen_uw"
-
-* time from a fall of clk to the rise of ph2: en must change inside it
-meas tran tclk when v(clk)=$&half fall=1 td=$&tstart
-meas tran tph2 when v(ph2)=$&half rise=1 td=$&tfall
-let en_window = 1e9*(tph2 - tclk)
-echo "en_window_ns = $&en_window"
 
 echo "window $&tstart $&tstop"
 write phases.raw

@@ -1,24 +1,12 @@
 # Hand count of the clkgen delay chain
 
 from manystage import sizing, topology
-from manystage.model import devices, spdt
+from manystage.model import devices, hand
 
 VDD = 3.3
 
 
-def node_cap(cell, sized, net, process, path=devices.DATA):
-    """Gate charge of every device that the net drives and drain charge of every device on it, over VDD."""
-    total = 0.0
-    for mos in cell.devices:
-        entry = sized["devices"][mos.name]
-        if mos.gate == net:
-            total += spdt.gate_cap(mos.model, entry["w_um"], entry["l_um"], process, path)
-        total += sum(devices.drain_cap(mos.model, entry["w_um"], process, path)
-                     for terminal in (mos.drain, mos.source) if terminal == net)
-    return total
-
-
-def edge(cell, sized, chain, process, load=0.0, path=devices.DATA):
+def edge(cell, sized, chain, process, load=0.0):
     """Time for a stack of devices in saturation to move its output node by VDD / 2.
 
     The stack carries the saturation current of its weakest device over the number in series,
@@ -29,30 +17,32 @@ def edge(cell, sized, chain, process, load=0.0, path=devices.DATA):
     for name in chain:
         mos = cell.device(name)
         entry = sized["devices"][name]
-        currents.append(devices.idsat(mos.model, entry["w_um"], entry["l_um"], process, path))
+        currents.append(devices.idsat(mos.model, entry["w_um"], entry["l_um"], process))
     current = min(currents) / len(chain)
-    return (node_cap(cell, sized, output, process, path) + load) * VDD / 2 / current
+    return (hand.node_caps(cell, sized, process)[output] + load) * VDD / 2 / current
 
 
-def gap_13(sizing_data, process="tt", load=0.0, path=devices.DATA):
+def gap_13(sizing_data, process="tt", load=0.0):
     """From a fall of ph1 to the rise of ph3: x2b rises, x2 falls, ph3 rises through its two PMOS.
 
     load is the capacitance that ph3 drives outside the cell, in farad.
     """
     cell = topology.cell("clkgen")
     sized = sizing_data["cells"]["clkgen"]
-    return (edge(cell, sized, ["mp_x2b_a"], process, path=path)
-            + edge(cell, sized, ["mn_x2_a"], process, path=path)
-            + edge(cell, sized, ["mp_ph3_a", "mp_ph3_b"], process, load=load, path=path))
+    return (edge(cell, sized, ["mp_x2b_a"], process)
+            + edge(cell, sized, ["mn_x2_a"], process)
+            + edge(cell, sized, ["mp_ph3_a", "mp_ph3_b"], process, load=load))
 
 
-def stage_input_load(sizing_data, phase, process="tt", path=devices.DATA):
+def stage_input_load(sizing_data, phase, process="tt"):
     """Gate charge of the doubler_stage driver input on one phase."""
+    stage = topology.cell("doubler_stage")
     sized = sizing_data["cells"]["doubler_stage"]["devices"]
     total = 0.0
-    for name in (f"mn_d{phase}a", f"mp_d{phase}a"):
-        model = topology.NMOS if name.startswith("mn") else topology.PMOS
-        total += spdt.gate_cap(model, sized[name]["w_um"], sized[name]["l_um"], process, path)
+    for mos in stage.devices:
+        if mos.gate == f"ph{phase}":
+            entry = sized[mos.name]
+            total += devices.gate_cap(mos.model, entry["w_um"], entry["l_um"], process)
     return total
 
 

@@ -112,7 +112,7 @@ the generator's supply, measures its current.
 
 | bench | deck | stimulus | figures |
 |---|---|---|---|
-| phases | benches/phases.sp | en rises after the third fall of clk; six periods from 0.3 us | the four gaps, duty of ph1 and ph2, underlap, the longest edge, power, en window |
+| phases | benches/phases.sp | en rises after the third fall of clk; six periods from 0.3 us | the four gaps, duty of ph1 and ph2, underlap, the longest edge, power |
 | gate | benches/gate.sp | en from a dffr, two inverters and 100 fF, on for five periods | runts, first ph1, the late and early margins of en |
 | rest | benches/rest.sp | en low, operating points with clk low and high | resting level of the phases, added supply current |
 | stage_clocked | benches/stage_clocked.sp | the stage bench with clkgen for the ideal clocks, vin 3.3 V | drop, efficiency with the generator's power, largest terminal voltage |
