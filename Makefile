@@ -1,9 +1,9 @@
 # manystage
 
 # every drawn cell, the cells with capacitor banks and tubs, and the sign-off configurations
-CELLS := doubler_stage spdt inv nand2 nor2 invg nor2g delay schmitt dffr clkgen
+CELLS := doubler_stage spdt inv nand2 nor2 invg nor2g delay schmitt dffr clkgen select
 RING_CELLS := doubler_stage spdt
-CONFIGS := doubler_stage spdt logic clkgen
+CONFIGS := doubler_stage spdt logic clkgen select
 VENV := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk

@@ -438,13 +438,177 @@ project's rows in signoff/clkgen.toml, which `signoff run` judges after extracti
      - The 26-MOS static generator stays the fallback.
      - none.
 
-One case was found after the review, in the sign-off runs themselves. The rest bench reads
-operating points in which ph2, ph3 and the en NWell float, and two runs of the same commit gave
-0.399 uA and 0.0002 uA for rest_current at mos_ss (both under 1 uA). The row still catches the
-failure that the review found (9 to 38 uA), but its figure is not repeatable, so the clkgen
-datasheet gives both.
+One case was found after the review, in the sign-off runs themselves. The rest bench read
+operating points in which ph2, ph3 and the en NWell float, so each result depended on how
+ngspice converged, and two runs of the same commit gave 0.399 uA and 0.0002 uA for rest_current
+at mos_ss. The bench is now a 2.1 us transient that starts with every supply at 0 V. The
+supplies ramp with en and clk low, clk then runs for six periods with en high for four of them,
+and en falls 1 ns after a fall of clk. The phases and the added current are averaged over three
+0.2 us windows: after the ramp, with clk held low and with clk held high. The ramp window keeps
+the case of DR6-3: with the PMOS of ph2 and ph3 in the vdd NWell the bench gives 1.07 to 1.20 V
+and 38.5 to 40.5 uA, while the held windows alone give at most 0.21 V. Two runs of `signoff run
+signoff/clkgen.toml` on 2026-12-22 both ended SIGNOFF PASS, with the nets named differently in the
+two extractions, and gave the same rest_v to six digits (0.241, 0.277 and 0.204 V at mos_tt,
+mos_ss and mos_ff) and rest_ua within 0.25 pA (about 0.00035 uA).
 
 The architecture's text differs from clkgen as built in three places: the PMOS of ph2 and ph3 sit
 in an NWell on en, not on VDD (Cells); the phases and gate benches run with a 0.05 ns step, not
 the 0.5 ns of every other bench (CI and budgets); and select must change each en only within the
 window after a fall of clk that the clkgen datasheet gives.
+
+Findings of the review of the select rules
+------------------------------------------
+
+The architecture's review of the select rules (DR7-1 to DR7-5) was read with the SPDT and
+clkgen as built. Each finding's select part is judged by select's own benches, and its pump2
+part stays a row of signoff/pending until pump2 is built (step 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR7-1
+     - Enabling stage 1 under a pumping stage 2 collapses B_2's SPDT, which regrows on V_L with
+       no change of its command to write it back.
+     - high
+     - Stage 1 is enabled only while stage 2's rail is down: 10 to 00 and 10 to 01 bypass
+       stage 2 first, and 01 to 10 passes through 11.
+     - select's sequence bench (rule "en1 rises while stage 2 is not bypassed" and the passage
+       through 11, each judged on every change); pump2's overstress sweep stays in
+       pump2:case:bypass_order.
+   * - DR7-2
+     - A register or latch forced with .ic at t = 0 leaks into the wells and wakes in its
+       preferred state, so a missing power-on reset passes.
+     - high
+     - select's power_on bench holds every register on its keeper node with a switched source
+       through the ramp, lets go at 460 ns while the reset holds, and prints each node 5 ns later.
+     - power_on_forced and power_on_violations, at each of the four codes; the SPDT latches in
+       pump2:case:power_on_reset.
+   * - DR7-3
+     - At 00 to 01, VOUT's charge lifts O1 under the set SPDTs of C_1 and B_2. The spdt's
+       vh_step bench steps V_H from 6.6 to 7.9 V in 5 ns over V_L = 3.3 V under a set latch,
+       and the latch flips at every corner, schematic and extracted: h, held by cp and moved
+       only through mp_h, stays behind, mp_x lifts x past the trip, and out reaches V_L within
+       41 ns. In exploratory runs on the extracted netlist, a 1.3 V rise stands only if it
+       takes at least 600 ns at mos_ff, and a 5 ns rise only up to 0.8 V.
+     - high
+     - select takes 00 to 01 through 11: both stages are bypassed together, so C_1 is being
+       reset when O1 rises, and stage 1 is enabled again in the order of DR5-1.
+     - spdt row vh_step_error, a listed miss in signoff/pending; select's sequence bench (rule
+       "C_2 reset under a set C_1"); pump2's select bench settling 01 after 00 at 0 uA.
+   * - DR7-4
+     - With C_n reset onto a raised B_n, the switch conducts as a diode and OUT_n stops 0.5 to
+       0.6 V above IN_n at no load, and sinks under IN_n within 300 ns at 200 uA.
+     - medium
+     - B_n is lowered one period after C_n's reset. The 3.9 to 4.3 V that the switch and C_n's
+       SPDT then see for a few ns is pump2's stretch row.
+     - sequence_lower_wait_min and sequence_lower_wait_max; pump2:spec:peak_terminal_stretch.
+   * - DR7-5
+     - With 00 to 10 routed through 01 and 11, the domino never ran.
+     - medium
+     - 00 to 10 runs directly: stage 1 stops, C_1 is reset, and as B_1 falls select resets
+       B_2 and C_2 with en2 still high, then writes B_2 back one period later and C_2 two
+       periods after that.
+     - sequence_domino_wait and the domino rules of the sequence bench; pump2's overstress
+       sweep in pump2:case:bypass_order.
+
+The earlier findings that name select are judged by the same benches. DR2-2 (the bypass order
+and B_1 driven by select) by the sequence bench's bypass rules and sequence_lower_wait_min and
+sequence_lower_wait_max. DR2-4 (the power-on reset) by power_on_violations, power_on_forced,
+power_on_release and power_on_time. DR5-1 (C_n held reset through the collapse and set once the
+clock has run) by sequence_set_wait and the rule that a clock starts only with its rail raised
+and C_n reset. DR5-2 by the order of the writes (select datasheet, Rules), with the terminal peak
+of the power-up writes left to pump2:case:power_on_reset. DR6-4 and DR6-6 by the sequence bench's
+real clkgens (sequence_runts) and by a test that no latch of select reaches por.
+
+Findings of the review of select
+--------------------------------
+
+One fresh reviewer read the requirements, the architecture's rules, the datasheets of the spdt
+and clkgen and the proposal (213 MOS), and worked every change, power-up in each code, a dip of
+VDD and changes of D during a sequence through select alone at three corners and through a small
+pump2 of the real cells at mos_tt (two stages, three SPDTs, two clkgens, 60/0.5 um switches, an
+ideal 50 pF on VOUT and no capacitor on O1; exploratory decks outside the repository). select
+alone kept every rule; the faults showed once the pump was attached. The design took the fixes
+below before the layout. The version the reviewer read had C_n set 1.5 periods after en and no
+wait register, which the settling runs (select datasheet, Waits) had already changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 11 to 00 run directly: stage 2 started one period after C_1's set while O1 was still
+       rising, O1 then rippled 1.3 V peak to peak, and C_1's and B_2's latches flipped with
+       their node h 1 V under O1's peaks. VOUT stuck at 4.94 V. Power-up into 00 takes the same
+       path.
+     - high
+     - Open. Stage 2's rail now rises one period after C_1's set and its clock one period
+       later (C_1 itself waits two and a half periods of clock). The ripple comes from O1 having no capacitor in the reviewer's pump,
+       which pump2 has not fixed yet either, so the count is to be set on pump2.
+     - pump2:case:stage2_start in signoff/pending.
+   * - R2
+     - The domino reset B_2 and C_2 as B_1 fell, one period after C_1's reset, while O1 was still
+       4.5 V and VOUT 9.0 V: switch 2 saw 7.49 V gate to source and C_2's span 7.49 V.
+     - high
+     - In part: B_1 falls two periods after C_1's reset, as every rail now does, so O1 and
+       VOUT have a period more to fall first. The domino's transient stays pump2's stretch row.
+     - pump2:case:bypass_order and pump2:spec:peak_terminal_stretch.
+   * - R3
+     - 00 to 11 and 00 to 01 bypassed both stages at once: switch 2 saw 5.36 V and C_2's node
+       x 5.94 V as B_1 and B_2 fell.
+     - high
+     - Stage 2 is bypassed first: stage 1 is held while stage 2's rail is up and stage 2 is
+       leaving. At 00 to 01, C_1 is reset once C_2 has been reset beneath it and set again two
+       periods later (DR7-3), so stage 1 stays enabled.
+     - sequence bench rules "en1 falls while stage 2 is not bypassed" and "C_2 reset under a set
+       C_1 that is not written again"; tests/test_select_measure.py.
+   * - R4
+     - One period from C_n's reset to the fall of B_n left OUT_n 0.5 to 1 V above where it
+       settles: switch 2 saw 4.22 V at 01 to 11.
+     - medium
+     - B_n falls two periods after C_n's reset, the longer of DR7-4's one or two.
+     - sequence_lower_wait_min and sequence_lower_wait_max (2 periods measured).
+   * - R5
+     - A dip of VDD in code 00 asserted the power-on reset at 1.75 to 1.98 V, which dropped B_1
+       half a period after the clocks stopped and set every SPDT with the pump charged, and then
+       reset all three together at the release: switch 2 saw 5.52 V.
+     - high
+     - The power-on reset now bypasses both stages in order, stage 2 first, and sets the three
+       SPDTs only once both clocks and B_1 are down. A register holds the reset on after the
+       detector lets go until that refresh has been written, so a fast ramp, or a dip that
+       outruns the bypass on its way down, still ends with the bypass and the refresh done at a
+       working VDD.
+     - power_on bench, a dip to 1 V at each of the four codes, with the order of the bypass
+       judged during the reset (power_on_violations).
+   * - R6
+     - A change of D within a sequence can break an ordering rule for a period, the DR7-1 case
+       among them, though every case ends in the commanded code.
+     - medium
+     - None in the logic: holding D in a target register until a sequence ends costs about two
+       registers more. The datasheet asks that D be held for 14 periods after a change. In the
+       cycle model of the design as built, 88 of 432 such changes break a rule for a period.
+     - Known limits in the select datasheet.
+   * - R7
+     - 213 MOS against the budget of 100, which adds about 13 s per simulated us to every
+       pump2 run.
+     - medium
+     - None: the fixes above raised the count to 333.
+     - manystage:budget:select_mos in signoff/pending; tests/test_select.py (a listed miss).
+
+The architecture's text differs from select as built in five places: select holds 333 MOS, not
+at most 100 (CI and budgets); a fast rise of V_H is met by writing C_1 again at 00 to 01, not by
+slowing the fall of VOUT (Circuit, DR7-3); stage 2 is bypassed before stage 1 at 00 to 11 and 00
+to 01; the power-on reset bypasses both stages in order and holds on until its refresh is
+written (Circuit); and select signs off on its "c" extraction in CI, with the "rc" run outside
+CI (manystage:select_rc in signoff/pending).

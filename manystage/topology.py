@@ -168,6 +168,54 @@ def _schmitt(gate, a, y):
     )
 
 
+def _network(kind, gate, expression, top, bottom, devices, count):
+    """Devices of a series-parallel network between top and bottom, in place.
+
+    An expression is an input name, ("series", ...) or ("parallel", ...). The PMOS network is
+    the dual of the NMOS one, so kind swaps the two for it.
+    """
+    if isinstance(expression, str):
+        count[expression] = count.get(expression, 0) + 1
+        pin = expression if count[expression] == 1 else f"{expression}{count[expression]}"
+        model, body = (NMOS, "vss") if kind == "n" else (PMOS, "vdd")
+        devices.append(Mos(_name(f"m{kind}", gate, pin), model, top, expression, bottom, body))
+        return
+    join, *terms = expression
+    if (join == "series") == (kind == "n"):
+        inner = []
+        for _ in terms[1:]:
+            count["#"] = count.get("#", 0) + 1
+            inner.append(_name(kind, gate, str(count["#"])))
+        nodes = [top] + inner + [bottom]
+        for k, term in enumerate(terms):
+            _network(kind, gate, term, nodes[k], nodes[k + 1], devices, count)
+    else:
+        for term in terms:
+            _network(kind, gate, term, top, bottom, devices, count)
+
+
+def _complex(gate, expression, y):
+    """A static CMOS gate whose output is the inverse of the expression."""
+    nmos, pmos = [], []
+    _network("n", gate, expression, y, "vss", nmos, {})
+    _network("p", gate, expression, y, "vdd", pmos, {})
+    return tuple(nmos + pmos)
+
+
+def _latch(gate, d, x, y, on, off):
+    """A latch whose output y is the inverse of d while on is high; a weak inverter holds x once it closes."""
+    return [
+        (f"{gate}t", _transmission(f"{gate}t", d, x, on, off)),
+        (f"{gate}a", _inverter(f"{gate}a", x, y)),
+        (f"{gate}k", _inverter(f"{gate}k", y, x)),
+    ]
+
+
+def _register(gate, d, q, qb):
+    """Flip-flop on the falling edge of clk: q follows d, qb is the held node of its second latch."""
+    return _latch(f"{gate}m", d, f"{gate}_m", f"{gate}_mb", "clk", "clkb") + _latch(f"{gate}s", f"{gate}_mb", qb, q, "clkb", "clk")
+
+
 def _gates(name, ports, parts):
     devices = sum((devices for _, devices in parts), ())
     gates = tuple((gate, tuple(mos.name for mos in devices)) for gate, devices in parts)
@@ -236,6 +284,100 @@ def clkgen():
     return _gates("clkgen", ("clk", "en", "ph1", "ph2", "ph3", "ph4", "vdd", "vss"), parts)
 
 
+def _detector(gate, a, middle):
+    """Two PMOS diodes from vdd over a long NMOS to vss: a sits two thresholds under vdd."""
+    return (
+        Mos(_name("mn", gate, "r"), NMOS, a, "vdd", "vss", "vss"),
+        Mos(_name("mp", gate, "d1"), PMOS, middle, middle, "vdd", "vdd"),
+        Mos(_name("mp", gate, "d2"), PMOS, a, a, middle, middle),
+    )
+
+
+def _level(gate, a, y):
+    """An NMOS against a weak PMOS that is always on: y falls once a passes about a threshold."""
+    return (
+        Mos(_name("mn", gate, "a"), NMOS, y, a, "vss", "vss"),
+        Mos(_name("mp", gate, "l"), PMOS, y, "vss", "vdd", "vdd"),
+    )
+
+
+def select():
+    # Each stage steps through four registers on the falling edge of clk: rail (B_1, or the
+    # command of B_2's SPDT), run (en), wait (a period of the clock running with the rail up,
+    # and two periods of the rail after its write) and write (the command of C_n's SPDT). B_1 and every
+    # SPDT write follow their register half a period later, while clk is high, so a write is a
+    # pulse that can never meet its opposite, and every period of a register repeats it.
+    series, parallel = "series", "parallel"
+    parts = [
+        ("ck", _inverter("ck", "clk", "clkb")),
+        ("p1", _inverter("p1", "d1", "p1")),
+        ("p2", _inverter("p2", "d2", "p2")),
+
+        # Power-on reset: vlow is high until vdd passes two PMOS and one NMOS threshold, and por
+        # holds on after it until the refresh has set every SPDT, so a fast ramp cannot cut the
+        # refresh short.
+        ("sense", _detector("sense", "sense", "sense_mid")),
+        ("level", _level("level", "sense", "level")),
+        ("vlowb", _schmitt("vlowb", "level", "vlowb")),
+        ("vlow", _inverter("vlow", "vlowb", "vlow")),
+        ("nready", _complex("nready", (series, "vlowb", (parallel, "ready", "fresh")), "next_readyb")),
+        *_register("ready", "next_readyb", "readyb", "ready"),
+        ("por", _nand2("por", "vlowb", "ready", "por")),
+        ("porb", _inverter("porb", "por", "porb")),
+
+        # both stages: the refresh sets every SPDT once the reset has brought both clocks and
+        # B_1 down
+        ("fresh", _complex("fresh", (parallel, "porb", "rail1", "run1", "run2"), "fresh")),
+
+        # Stage 1 may start only while stage 2's rail is down, and stays up while stage 2 is
+        # wanted. While stage 2 leaves, or the reset drains both stages, stage 1 is held up, so
+        # stage 2 is always bypassed first.
+        ("go1", _complex("go1", (parallel, (series, "porb", "p1", (parallel, "rail2b", (series, "rail1", "p2"))), (series, "rail1", "rail2", (parallel, "d2", "por"))), "go1b")),
+        ("go1b", _inverter("go1b", "go1b", "go1")),
+        ("nrail1", _complex("nrail1", (parallel, "go1", "run1", (series, "rail1", (parallel, "write1", "wait1"))), "next_rail1b")),
+        *_register("rail1", "next_rail1b", "rail1b", "rail1"),
+        *_latch("b1", "rail1b", "b1_hold", "b1", "clk", "clkb"),
+        ("nrun1", _complex("nrun1", (parallel, "go1b", "rail1b"), "next_run1")),
+        *_register("run1", "next_run1", "run1", "run1b"),
+        ("en1a", _inverter("en1a", "run1", "en1a")),
+        ("en1", _inverter("en1", "en1a", "en1")),
+
+        # clear1 is high in the tail of stage 2's bypass under a running stage 1 that stays
+        # wanted (00 to 01), so C_1 is reset and set again two periods later
+        ("clear1", _complex("clear1", (series, "rail2", "run2b", "wait2", "write2b", "run1", "p1"), "clear1b")),
+        ("clear1b", _inverter("clear1b", "clear1b", "clear1")),
+        ("nwait1", _complex("nwait1", (parallel, "clear1", "rail1b", (series, "run1b", "write1b")), "next_wait1")),
+        *_register("wait1", "next_wait1", "wait1", "wait1b"),
+        ("nwrite1", _complex("nwrite1", (parallel, "fresh", (series, "clear1b", "run1", "wait1", (parallel, "go1", "write1"))), "next_write1b")),
+        *_register("write1", "next_write1b", "write1b", "write1"),
+        ("setc1", _nor2("setc1", "write1b", "clkb", "set_c1")),
+        ("resetc1", _nor2("resetc1", "write1", "clkb", "reset_c1")),
+
+        # Stage 2: clear2b is low as stage 1 drops its rail under a running stage 2 (the domino),
+        # and in the first period after the power-on reset
+        ("clear2", _complex("clear2", (parallel, (series, "rail1", "run1b", "write1b", "wait1b"), (series, "write1", "rail1b", "porb")), "clear2b")),
+        ("ready2", _complex("ready2", (parallel, (series, "p1", "write1", "rail1"), (series, "d1", (parallel, "run2", (series, "rail1b", "write1b")))), "ready2b")),
+        ("go2", _complex("go2", (parallel, "ready2b", "d2", "por"), "go2")),
+        ("go2b", _inverter("go2b", "go2", "go2b")),
+        ("nrail2", _complex("nrail2", (parallel, "fresh", (series, "clear2b", (parallel, "go2", "run2", (series, "rail2", (parallel, "write2", "wait2"))))), "next_rail2b")),
+        *_register("rail2", "next_rail2b", "rail2b", "rail2"),
+        ("setb2", _nor2("setb2", "rail2b", "clkb", "set_b2")),
+        ("resetb2", _nor2("resetb2", "rail2", "clkb", "reset_b2")),
+        ("nrun2", _complex("nrun2", (parallel, "go2b", (series, "rail2b", "run2b")), "next_run2")),
+        *_register("run2", "next_run2", "run2", "run2b"),
+        ("en2a", _inverter("en2a", "run2", "en2a")),
+        ("en2", _inverter("en2", "en2a", "en2")),
+        ("nwait2", _complex("nwait2", (parallel, "fresh", (series, "clear2b", "rail2", (parallel, "run2", "write2"))), "next_wait2b")),
+        *_register("wait2", "next_wait2b", "wait2b", "wait2"),
+        ("nwrite2", _complex("nwrite2", (parallel, "fresh", (series, "clear2b", "run2", "rail2", "wait2", (parallel, "go2", "write2"))), "next_write2b")),
+        *_register("write2", "next_write2b", "write2b", "write2"),
+        ("setc2", _nor2("setc2", "write2b", "clkb", "set_c2")),
+        ("resetc2", _nor2("resetc2", "write2", "clkb", "reset_c2")),
+    ]
+    ports = ("d1", "d2", "clk", "en1", "en2", "b1", "set_c1", "reset_c1", "set_b2", "reset_b2", "set_c2", "reset_c2", "vdd", "vss")
+    return _gates("select", ports, parts)
+
+
 # the logic cells, signed off together as one library
 LOGIC = ("inv", "nand2", "nor2", "invg", "nor2g", "delay", "schmitt", "dffr")
 
@@ -251,6 +393,7 @@ CELLS = {
     "schmitt": schmitt,
     "dffr": dffr,
     "clkgen": clkgen,
+    "select": select,
 }
 
 

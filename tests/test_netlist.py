@@ -56,7 +56,7 @@ def test_unknown_cell():
     result = run_cli("layout", "nocell")
     assert result.returncode == 2
     assert result.stderr.strip() == ("manystage layout: unknown cell nocell (cells: clkgen, delay, dffr, doubler_stage,"
-                                     " inv, invg, nand2, nor2, nor2g, schmitt, spdt)")
+                                     " inv, invg, nand2, nor2, nor2g, schmitt, select, spdt)")
 
 
 def test_wrong_kit_name():

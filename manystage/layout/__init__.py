@@ -10,7 +10,7 @@ from manystage.files import replacing
 from manystage.layout import doubler, kit_cells, picture, row, spdt
 
 GENERATORS = {"doubler_stage": doubler.generate, "spdt": spdt.generate}
-GENERATORS.update({name: row.generate for name in (*topology.LOGIC, "clkgen")})
+GENERATORS.update({name: row.generate for name in (*topology.LOGIC, "clkgen", "select")})
 
 
 def draw_cell(cell_name, sizing):

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from manystage.errors import InputError
-from manystage.measure import nets, phases, raw, spice, terminals
+from manystage.measure import nets, phases, raw, select, spice, terminals, vh_step
 
 # ngspice's set and save refuse more than about 1000 words, and a refused save leaves every
 # node saved, so a longer list fails here instead
@@ -237,8 +237,16 @@ def runt_figures(arguments):
     run = open_run(arguments, need_mos=False, windowed=False)
     dut = arguments.dut
     waves = clock_waves(run, dut, ("clk", "en", *phases.PHASES, "vdd"))
+    time = run.traces["time"]
+
+    # judge only from --since, past a ramp of the supply that the deck runs first
+    kept = time >= arguments.since
+    if not kept.any():
+        raise InputError(f"{run.raw}: the run ends before {phases.us(arguments.since)}")
+    time = time[kept]
+    waves = {port: (name, wave[kept]) for port, (name, wave) in waves.items()}
     try:
-        found, medians, counts, vdd, (enable, first, count) = phases.runts(run.traces["time"], waves)
+        found, medians, counts, vdd, (enable, first, count) = phases.runts(time, waves)
     except InputError as err:
         raise InputError(f"{run.raw}, {dut}: {err}") from None
 
@@ -258,6 +266,53 @@ def runt_figures(arguments):
     print(f"runts = {len(found)}")
     print(f"runt_worst_ns = {worst * 1e9:.6g}")
     print(f"first_ph1 = {count}")
+
+
+def _folder_raw(arguments):
+    """The raw file, in the run folder of signoff's post (SIGNOFF_DIR) unless --dir names one."""
+    folder = Path(arguments.dir or os.environ.get("SIGNOFF_DIR", "."))
+    return folder / arguments.raw
+
+
+def sequence_figures(arguments):
+    traces = raw.read(_folder_raw(arguments))
+    try:
+        figures, violations, seen = select.sequence(traces, arguments.since)
+    except InputError as err:
+        raise InputError(f"{arguments.raw}: {err}") from None
+
+    # each change, then each violation, then the figures
+    print(f"{len(seen)} changes of the code: " + ", ".join(f"{change.old} to {change.new}" for change in seen))
+    for at, text in violations:
+        print(f"violation at {phases.us(at)}: {text}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def power_on_figures(arguments):
+    traces = raw.read(_folder_raw(arguments))
+    forced = {}
+    for item in arguments.force:
+        node, _, level = item.partition("=")
+        if level not in ("0", "1"):
+            raise InputError(f"--force {item} is not NODE=0 or NODE=1")
+        forced[node.lower()] = int(level)
+    release = arguments.release
+    if release is None:
+        if "v(release)" not in traces:
+            raise InputError(f"{arguments.raw}: no --release and no trace of release")
+        _, at, rising = phases.crossings(traces["time"], traces["v(release)"] - traces["v(vdd)"] / 2, 0.0)
+        if not (~rising).any():
+            raise InputError(f"{arguments.raw}: release never falls")
+        release = float(at[~rising][0])
+    try:
+        figures, violations = select.power_on(traces, release, forced)
+    except InputError as err:
+        raise InputError(f"{arguments.raw}: {err}") from None
+    for at, text in violations:
+        print(f"violation at {phases.us(at)}: {text}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def saves(arguments):
@@ -308,11 +363,27 @@ def main(argv=None):
         ("rails", rails, "settled |out - vh| and |out - vl| of an spdt, and its vterm"),
         ("phases", phase_figures, "gaps, duty, underlap and edges of a clkgen's four phases"),
         ("runts", runt_figures, "runt pulses of a clkgen's phases, and clock edges from en to ph1"),
+        ("vh_step", vh_step.figures, "|out - vh| of an spdt after a step of vh, and its vterm"),
     ):
         command = commands.add_parser(name, help=text)
         run_arguments(command)
         command.add_argument("--dut", default="xdut")
         command.set_defaults(run=run)
+        if name == "runts":
+            command.add_argument("--since", type=float, default=0.0, help="seconds before which nothing is judged")
+
+    command = commands.add_parser("sequence", help="order and waits of select's outputs over every change of the code")
+    command.add_argument("--raw", required=True)
+    command.add_argument("--dir")
+    command.add_argument("--since", type=float, default=0.0, help="seconds before which nothing is judged")
+    command.set_defaults(run=sequence_figures)
+
+    command = commands.add_parser("power_on", help="select's power-on reset: forced registers, rules and time to the code")
+    command.add_argument("--raw", required=True)
+    command.add_argument("--dir")
+    command.add_argument("--release", type=float, help="seconds at which the forcing lets go (default: the fall of v(release))")
+    command.add_argument("--force", action="append", default=[], help="NODE=0 or NODE=1, a node held through the ramp")
+    command.set_defaults(run=power_on_figures)
 
     command = commands.add_parser("saves", help="an ngspice script that lists every MOS terminal node to save")
     command.add_argument("--cell", required=True)

@@ -37,6 +37,36 @@ CLKGEN = {
 }
 
 
+# select: the gates of one kind share a rule, the registers repeat one latch pair
+COMPLEX = ((1.0, 0.6, 1), (2.0, 0.5, 1))
+KEEPER = ((0.3, 2.0, 1), (0.3, 2.0, 1))
+RAIL_DRIVER = ((2.0, 0.6, 1), (4.0, 0.5, 2))
+REGISTERS = ("ready", "rail1", "run1", "wait1", "write1", "rail2", "run2", "wait2", "write2")
+SELECT_RULES = {
+    "clock": (RAIL_DRIVER, "clkb drives the transmission gate of every latch with a sharp edge, since en follows it"),
+    "transmission": (TRANSMISSION, "passes its input over the keeper, which it outdrives about eleven times"),
+    "keeper": (KEEPER, "long and narrow, so a transmission gate writes the latch at every corner"),
+    "inverter": (INVERTER, "the library inverter, as in the enable path of clkgen's gate bench"),
+    "complex": (COMPLEX, "series devices are not widened, since nothing runs faster than the 20 MHz clock"),
+    "rail": (RAIL_DRIVER, "drives B_1, the lower rail of two SPDTs, in a few ns"),
+    "sense": (((0.3, 40.0, 1), (1.0, 0.5, 1)), "a long NMOS draws about a microampere through the two PMOS diodes"),
+    "level": (((1.0, 0.6, 1), (0.3, 20.0, 1)), "a long PMOS load sets where the NMOS takes level down, and its current"),
+    "schmitt": (SCHMITT, "the library schmitt, which cleans the slow edge of level"),
+}
+
+
+def select_kinds():
+    """The rule of each gate of select."""
+    kinds = {"ck": "clock", "b1t": "transmission", "b1a": "rail", "b1k": "keeper", "sense": "sense", "level": "level", "vlowb": "schmitt"}
+    for name in REGISTERS:
+        for half in "ms":
+            kinds.update({f"{name}{half}t": "transmission", f"{name}{half}a": "inverter", f"{name}{half}k": "keeper"})
+    for gate, names in topology.cell("select").gates:
+        if gate not in kinds:
+            kinds[gate] = "complex" if len(names) > 2 else "inverter"
+    return kinds
+
+
 def _entries(cell, sizes):
     """The device entries of a cell whose gates take the sizes of their kind."""
     devices = {}
@@ -52,6 +82,7 @@ def sizing():
     """The sizes of the logic cells and of clkgen, from fixed rules."""
     cells = {name: _entries(topology.cell(name), LIBRARY[name]) for name in topology.LOGIC}
     cells["clkgen"] = _entries(topology.cell("clkgen"), {gate: sizes for gate, (sizes, _) in CLKGEN.items()})
+    cells["select"] = _entries(topology.cell("select"), {gate: SELECT_RULES[kind][0] for gate, kind in select_kinds().items()})
     return cells
 
 

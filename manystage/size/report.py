@@ -144,6 +144,21 @@ def render(data, goal, margins, stages, compared, line):
         out += _table(("device", "W (um)", "L (um)", "fingers", "rule of its gate"), rows)
         out += [""]
 
+    # select, one rule a kind of gate
+    if "select" in data["cells"]:
+        kinds = logic.select_kinds()
+        counts = {}
+        for gate, names in topology.cell("select").gates:
+            counts[kinds[gate]] = counts.get(kinds[gate], 0) + len(names)
+        out += ["## select", "",
+                f"select holds {sum(counts.values())} MOS, sized by fixed rules, one a kind of gate (see the select datasheet).", ""]
+        rows = []
+        for kind, count in counts.items():
+            (nmos, pmos), rule = logic.SELECT_RULES[kind]
+            rows.append((kind, count, f"{nmos[0]:g} / {nmos[1]:g}", f"{pmos[0]:g} / {pmos[1]:g}, {pmos[2]} finger(s)", rule))
+        out += _table(("kind", "MOS", "NMOS W / L (um)", "PMOS W / L (um)", "rule"), rows)
+        out += [""]
+
     # pump
     out += ["## Pump", ""]
     vout_row = spec.row("pump2", "vout")

@@ -8,8 +8,9 @@ each with a PMOS bypass switch driven by an HV-SPDT level shifter, so that the o
 
 This release holds these cells from sizing to a signed-off layout: the doubler stage
 (doubler_stage), the HV-SPDT (spdt), the 3.3 V logic cells (inv, nand2, nor2, invg, nor2g,
-delay, schmitt and dffr) and the gated four-phase clock generator (clkgen). Their datasheets are
-in datasheets/, the logic cells sharing one. Everything else that the specification names stands
+delay, schmitt and dffr), the gated four-phase clock generator (clkgen) and the stage-selection
+logic with its power-on reset (select). Their datasheets are in datasheets/, the logic cells
+sharing one. Everything else that the specification names stands
 in signoff/pending with its reason.
 
 ## Set-up
@@ -53,17 +54,19 @@ signed off.
                                        # clkgen's benches
     manystage sim --bench logic_gates,logic_delay,logic_schmitt,logic_dffr
                                        # the logic cells' benches
+    manystage sim --bench sequence,power_on --corners mos_tt,mos_ss,mos_ff
+                                       # select's benches
     manystage layout doubler_stage     # build/gds/doubler_stage.gds and a PNG picture
-    manystage layout clkgen            # likewise for spdt, clkgen and every logic cell
+    manystage layout clkgen            # likewise for spdt, clkgen, select and every logic cell
     manystage signoff spdt             # signoff run signoff/spdt.toml, unchanged
     manystage signoff logic            # signoff run signoff/logic.toml, all the logic cells
 
 `size` searches the doubler stage at mos_ss with cap_bcs against the stage rows of
 signoff/doubler_stage.toml, each held with a margin, for the least area of plates and devices.
 The SPDT's devices come from fixed rules (manystage/size/spdt.py), and
-`python3 -m manystage.model.spdt` prints its hand figures. The logic cells and clkgen take fixed
-sizes as well (manystage/size/logic.py), and `python3 -m manystage.model.clkgen` prints the hand
-count of clkgen's delay chain.
+`python3 -m manystage.model.spdt` prints its hand figures. The logic cells, clkgen and select take
+fixed sizes as well (manystage/size/logic.py), and `python3 -m manystage.model.clkgen` prints the
+hand count of clkgen's delay chain.
 It runs in well under a minute, and the same input gives the same bytes. `size --compare` also
 runs the stage bench once at mos_ss on the schematic and records the figures beside the hand
 figures in sizing/report.md. `--stages 3` is refused, because the third stage is a later
@@ -94,7 +97,7 @@ manystage/topology.py, from which both views are written.
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations, the locked limits copies and the pending list |
 | rules/ | the project's own layout rule check (dummy and guard rings) |
-| manystage/layout/ | the layout generators, with the router that wires the logic cells and clkgen |
+| manystage/layout/ | the layout generators, with the router that wires the logic cells, clkgen and select |
 | datasheets/ | one per cell |
 | doc/ | the design review table and the simulation budget |
 | tests/ | pytest, with tests/cases/ (inputs the project writes), tests/faults/ (planted faults) |

@@ -114,7 +114,7 @@ the generator's supply, measures its current.
 |---|---|---|---|
 | phases | benches/phases.sp | en rises after the third fall of clk; six periods from 0.3 us | the four gaps, duty of ph1 and ph2, underlap, the longest edge, power |
 | gate | benches/gate.sp | en from a dffr, two inverters and 100 fF, on for five periods | runts, first ph1, the late and early margins of en |
-| rest | benches/rest.sp | en low, operating points with clk low and high | resting level of the phases, added supply current |
+| rest | benches/rest.sp | supplies ramped with en low, then six periods of clk, en falling after the last, clk held low and then high | resting level of the phases, added supply current |
 | stage_clocked | benches/stage_clocked.sp | the stage bench with clkgen for the ideal clocks, vin 3.3 V | drop, efficiency with the generator's power, largest terminal voltage |
 
 `python3 -m manystage.measure phases` and `runts` read the raw files (manystage/measure/phases.py).
@@ -133,6 +133,39 @@ ideal 0.5 ns clock edges, moved by 0.4 mV between 0.5 and 0.1 ns (simulation bud
 the error comes from the generated edges. pump2's benches will meet the same error (row
 pump2:case:step_with_clkgen).
 
+The rest bench starts with every supply at 0 V, so its first operating point is exact, and ramps
+the supplies in 0.1 us with en and clk low. ph2 and ph3 are then left at the level that the ramp
+couples onto them through the stage's driver inputs, and that level falls only slowly. clk then
+runs for six periods from 0.8 us. en rises 1 ns after the second fall and falls 1 ns after the
+sixth, so that every phase is driven and then rests after a whole last period. clk is held low
+and rises at 1.6 us. A second doubler_stage with its phases on vss and a supply of its own gives
+the stage's own current, and the added current is the difference. Over each window below, the
+bench averages each phase and the added current. rest_v is the largest |average| of any phase in
+any window, and rest_ua the largest added current.
+
+| window | time (us) | state | since the last change (us) |
+|---|---|---|---|
+| ramp | 0.6 to 0.8 | en and clk low since power-up | 0.49 |
+| held low | 1.4 to 1.6 | en low, clk low | 0.32 |
+| held high | 1.9 to 2.1 | en low, clk high | 0.3 |
+
+The ramp window sets both figures at every corner. On the schematic at mos_ff, ph2 in the
+held-low window comes within 0.01 mV of it. The ramp level is still falling, so it holds for this
+timing only. With the supplies ramped and clk left low, ph3 read 0.293 V at 0.3 us and 0.253 V at
+1 us at mos_ss on the schematic. In the held windows ph2 rests at -0.19 to -0.20 V on the
+schematic, where the fall of ph1 leaves it. With the PMOS of ph2 and ph3 in the vdd NWell (design
+review, DR6-3), the bench gives 1.07 to 1.20 V and 38.5 to 40.5 uA on the schematic, all from the
+ramp window. The held windows alone give at most 0.21 V and 0.0001 uA there, so a bench without
+the ramp would miss that fault. The ramp-only runs and the fault were exploratory runs on
+2026-12-22 outside the repository.
+
+The bench runs with Gear integration and a 1 ns maximum step. At 0.5 ns the figures moved by
+5 uV and 0.16 pA (schematic, mos_ss, `python3 -m manystage.cli sim --bench rest --corners mos_ss
+--at tmax=1n,0.5n`, 2026-12-22). The held windows are less stable. There ph2 moved by 4 mV and
+ph3 in the held-low window from -0.139 V to -0.187 V, so check the step again if a held window
+ever sets a figure. With trapezoidal integration the held levels moved by up to 0.1 V with the
+step.
+
 The hand count of the chain from a fall of ph1 to the rise of ph3 (the delay cell's rising
 edge, x2's fall and ph3's rise through its two PMOS, each C VDD / 2 over the saturation current
 from the device bench) gives 1.17 ns at mos_tt with ph3's load. The schematic gives 1.70 ns,
@@ -143,12 +176,15 @@ ratio between 1.0 and 1.8, so a halved or doubled gap or the gap of the other ed
 
 Schematic, from `signoff sim signoff/clkgen.toml phases gate rest stage_clocked --schematic`,
 run on 2026-12-22 on this sizing. Gap 1-3 runs from a fall of ph1 to the rise of ph3, and so on.
+The rest columns come from the rest bench described in Benches, in two runs of `python3 -m
+manystage.cli sim --bench rest --corners mos_tt,mos_ss,mos_ff -j 3` on 2026-12-22, which gave
+the same figures.
 
 | corner | gap 1-3 (ns) | gap 3-1 (ns) | gap 2-4 (ns) | gap 4-2 (ns) | underlap (ns) | duty 1 (%) | duty 2 (%) | edge (ns) | power (uW) | rest (V) | rest (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| mos_tt | 1.693 | 0.765 | 0.935 | 0.508 | 0.096 | 51.80 | 48.25 | 0.780 | 30.2 | 0.153 | 0.816 |
-| mos_ss | 1.803 | 0.817 | 1.005 | 0.537 | 0.108 | 51.93 | 48.13 | 0.814 | 27.7 | 0.189 | 0.831 |
-| mos_ff | 1.609 | 0.712 | 0.871 | 0.488 | 0.085 | 51.73 | 48.33 | 0.754 | 33.2 | 0.116 | 0.644 |
+| mos_tt | 1.693 | 0.765 | 0.935 | 0.508 | 0.096 | 51.80 | 48.25 | 0.780 | 30.2 | 0.227 | 0.000357 |
+| mos_ss | 1.803 | 0.817 | 1.005 | 0.537 | 0.108 | 51.93 | 48.13 | 0.814 | 27.7 | 0.263 | 0.000340 |
+| mos_ff | 1.609 | 0.712 | 0.871 | 0.488 | 0.085 | 51.73 | 48.33 | 0.754 | 33.2 | 0.190 | 0.000386 |
 
 | corner | skew (ns) | runts | first ph1 | late margin (ns) | early margin (ns) |
 |---|---|---|---|---|---|
@@ -166,13 +202,17 @@ run on 2026-12-22 on this sizing. Gap 1-3 runs from a fall of ph1 to the rise of
 | mos_ff | 0.334 | 82.69 | 3.452 |
 
 Extracted with parasitics "rc", from `signoff run signoff/clkgen.toml`, which ended SIGNOFF PASS
-on 2026-12-22 on this sizing and layout. CI repeats this run and prints its table.
+on 2026-12-22 on this sizing and layout. CI repeats this run and prints its table. The rest
+columns come from two later runs of `signoff run signoff/clkgen.toml -j 3` on 2026-12-22 with the
+rest bench described in Benches. Magic named the nets of clkgen differently in the two
+extractions, and rest_v was the same to six digits and rest_ua to within 0.25 pA. Both runs
+ended SIGNOFF PASS.
 
 | corner | gap 1-3 (ns) | gap 3-1 (ns) | gap 2-4 (ns) | gap 4-2 (ns) | underlap (ns) | duty 1 (%) | duty 2 (%) | edge (ns) | power (uW) | rest (V) | rest (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| mos_tt | 2.566 | 1.083 | 1.416 | 0.740 | 0.117 | 52.73 | 47.34 | 1.191 | 44.9 | 4.26e-10 | 4.77e-07 |
-| mos_ss | 2.781 | 1.176 | 1.549 | 0.797 | 0.135 | 52.97 | 47.09 | 1.269 | 41.8 | 0.202 | 0.399 |
-| mos_ff | 2.393 | 0.990 | 1.298 | 0.696 | 0.102 | 52.57 | 47.50 | 1.132 | 48.5 | 3.9e-09 | 4.24e-06 |
+| mos_tt | 2.566 | 1.083 | 1.416 | 0.740 | 0.117 | 52.73 | 47.34 | 1.191 | 44.9 | 0.241 | 0.000349 |
+| mos_ss | 2.781 | 1.176 | 1.549 | 0.797 | 0.135 | 52.97 | 47.09 | 1.269 | 41.8 | 0.277 | 0.000335 |
+| mos_ff | 2.393 | 0.990 | 1.298 | 0.696 | 0.102 | 52.57 | 47.50 | 1.132 | 48.5 | 0.204 | 0.000370 |
 
 | corner | skew (ns) | runts | first ph1 | late margin (ns) | early margin (ns) |
 |---|---|---|---|---|---|
@@ -189,15 +229,12 @@ on 2026-12-22 on this sizing and layout. CI repeats this run and prints its tabl
 | mos_ss | 0.510 | 67.90 | 3.437 |
 | mos_ff | 0.383 | 68.19 | 3.445 |
 
-Extraction adds 0.2 to 0.9 ns to the gaps and about 15 uW to the power. The tightest rows are
-clkgen_power (48.5 uW against 50 uW at mos_ff) and phases_duty1 (52.97 % against 55 % at mos_ss).
+Extraction adds 0.2 to 0.9 ns to the gaps, about 15 uW to the power and about 0.014 V to the
+resting level. The tightest rows are clkgen_power (48.5 uW against 50 uW at mos_ff),
+phases_duty1 (52.97 % against 55 % at mos_ss) and rest_level (0.277 V against 0.3 V at mos_ss).
 The stage clocked by clkgen gives 67.9 to 68.2 % against 69.6 to 70.1 % with ideal clocks
-(doubler_stage datasheet), so the generator and its edges cost about 2 points. The rest rows
-come from operating points in which ph2 and ph3 float, so they land on 0 V at some corners and
-near 0.2 V at others, and they are not repeatable from run to run: the CI run of the same commit
-gave 0.202 V and 0.0002 uA at mos_ss where the table gives 0.202 V and 0.399 uA. Both stay
-under their limits. The whole run took 2 min 48 s of wall
-time and 12 min 50 s of CPU on 8 cores.
+(doubler_stage datasheet), so the generator and its edges cost about 2 points. The whole run
+took 2 min 48 s of wall time and 12 min 50 s of CPU on 8 cores.
 
 ## Layout
 

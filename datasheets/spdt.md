@@ -110,6 +110,7 @@ rows are the project's, set from what pump2 needs.
 | domino_string_start | domino.string_start_na | at most 100 nA | project |
 | domino_string_end | domino.string_end_na | at most 100 nA | project |
 | domino_vterm | domino.vterm_max_v | at most 6.7 V | project |
+| vh_step_error | vh_step.err_max_v | at most 0.2 V | project |
 
 A latch whose span collapsed while its stage was enabled holds the span near one threshold
 (design review DR2-1), so it must land on its rail at a 1.0 V span as well as at 3.3 V, with the
@@ -125,6 +126,12 @@ lies outside the rails (the span plus 0.1 V). domino_start holds each output on 
 before the fall, so a latch that could not be written cannot pass the follow row by sitting on
 V_L already (design review DR5-5).
 
+At 00 to 01, VOUT's charge flows into O1 and lifts it by 1 to 2 V within nanoseconds, under the
+set SPDTs of C_1 and B_2, whose V_L is held (design review DR7-3). A set latch must keep out on
+V_H through such a rise, with the same 0.2 V as the rail rows, because a flip of C_1 stalls
+stage 1. The row holds from the start of a 1.3 V rise in 5 ns until 1 us after it, long enough
+to show a slow flip.
+
 ## Benches
 
 Every bench feeds the cell from ideal pulses with 0.5 ns edges and loads out with a 60/0.5 um
@@ -138,17 +145,23 @@ manystage.measure saves` lists, and runs with a 0.5 ns maximum step.
 | span | benches/rails.sp | the same at span = 1.0 V, vl = 3.3 V | the same |
 | domino | benches/domino.sp | vh 9.9 V; xa written onto vh and xb onto vl; vl falls 6.6 to 3.3 V in 5 ns at 1.3 us | start_err_v and string_start_na in 1.1 to 1.3 us; follow_ns, the last time after the fall that an output lies more than 0.2 V from vl; string_end_na and vterm_max_v in 2.1 to 2.3 us |
 | collapse | benches/collapse.sp | xa reset and xb set at 0.1 us; vl steps from 3.3 to 6.6 V at 0.9 us, vh ramps from 6.6 to 9.9 V over 1.9 to 2.9 us; then xa set and xb reset at 3.0 us | err_max_v against the commanded rail and vterm_max_v in 3.3 to 3.5 us |
+| vh_step | benches/vh_step.sp | vl 3.3 V held, vh 6.6 V; reset at 0.1 us, set at 0.5 us; vh rises to 7.9 V in 5 ns at 1.3 us and is held | err_max_v, the largest \|out - vh\| in 1.3 to 2.3 us (`python3 -m manystage.measure vh_step`); err_end_v, the same at 2.3 us; vterm_max_v in the same window |
 
 The second set and the second reset of the rails bench find the 3.3 V latch already in their
 state, so the windows after them show that a repeated pulse leaves out where it was.
 
+On the vh_step bench, err_end_v tells a flip from the lag of out behind the edge of vh. A latch
+that stands ends near 0 V, and one that flipped ends on vl, 4.6 V under vh. vterm_max_v is read
+but not judged there, because the grown rails put their whole 4.6 V span across the output stage.
+
 ## Results
 
 Schematic, from `manystage sim --bench rails,span,domino,collapse --corners
-mos_tt,mos_ss,mos_ff -j 8` on this sizing, run on 2026-12-22. Extracted with parasitics "rc",
-from `signoff run signoff/spdt.toml`, which ended SIGNOFF OPEN on this sizing and layout on
-2026-12-22, with one listed miss of a planted fault (see Faults). CI repeats the sign-off and
-prints its table.
+mos_tt,mos_ss,mos_ff -j 8` and `manystage sim --bench vh_step --corners mos_tt,mos_ss,mos_ff -j
+3` on this sizing, run on 2026-12-22. Extracted with parasitics "rc", from `signoff run
+signoff/spdt.toml`, which ended SIGNOFF OPEN on this sizing and layout on 2026-12-22, with two
+listed misses: a planted fault (see Faults) and the vh_step row (see Known limits). CI repeats
+the sign-off and prints its table.
 
 | figure | netlist | mos_tt | mos_ss | mos_ff |
 |---|---|---|---|---|
@@ -169,6 +182,11 @@ prints its table.
 | domino.string_end_na | extracted | 0.14 nA | 0.11 nA | 0.25 nA |
 | domino.start_err_v | extracted | 2.3 uV | 3.1 uV | 1.7 uV |
 | domino.vterm_max_v | extracted | 6.6000 V | 6.6000 V | 6.6000 V |
+| vh_step.err_max_v | schematic | 4.600 V | 4.600 V | 4.600 V |
+| vh_step.err_max_v | extracted | 4.600 V | 4.600 V | 4.600 V |
+| vh_step.err_end_v | both | 4.600 V | 4.600 V | 4.600 V |
+| vh_step.vterm_max_v | schematic | 4.6006 V | 4.6008 V | 4.6006 V |
+| vh_step.vterm_max_v | extracted | 4.6009 V | 4.6011 V | 4.6008 V |
 
 The rail errors are those of a static CMOS output with no DC load, so every sample lands on its
 rail or misses it by the whole span. In the 30 mismatch samples of sign-off (mos_tt, both rail
@@ -177,6 +195,9 @@ the schematic runs of `manystage sim` (all three corners, 180 runs) between 4.9 
 sample lands on its rail. The extracted string figure before the fall is higher than the
 schematic one at mos_tt and mos_ss, because extraction adds the junctions of the wide diodes and
 their wiring to what the V_L source carries. It stays under 100 nA.
+
+The set latch of the vh_step bench flips at every corner. Out leaves V_H (by more than 0.2 V)
+14 to 21 ns after vh starts to rise and reaches V_L 27 to 41 ns after it, on both netlists.
 
 The exploratory runs of the design reviews (DR4-2, DR5-1) add what the benches do not hold: out
 follows V_L for falls from 5 ns to 3 us, holds when both rails fall together, and holds under
@@ -210,3 +231,12 @@ the string trips only above a 5.8 to 6.0 V span (DR5-4). The crossings of the sp
 the corner crossings that stay open (manystage:crossings). A change of the 3.3 V latch into the
 state that the HV latch already holds kicks a node past its rail for a few ns (DR5-2), which
 select avoids by the order of DR5-1.
+
+A set latch does not stand a fast rise of V_H under a held V_L, so the vh_step row misses and is
+listed in signoff/pending (DR7-3). Node h is held by cp on the static q and follows V_H only
+through mp_h. A fast rise therefore puts h past the trip, mp_x pulls x up and out falls to V_L.
+Exploratory runs on the extracted netlist with other edges found that a rise in 5 ns stands up
+to 0.8 V at every corner, and a 1.3 V rise stands only if it takes at least 300 ns at mos_ss,
+400 ns at mos_tt and 600 ns at mos_ff. Independently of speed, a span above 4.7 to 4.8 V at
+mos_ff (5.2 to 5.3 V at mos_tt) trips the string, as in the domino. select must therefore slow
+the fall of VOUT at 00 to 01.

@@ -156,6 +156,24 @@ That is about 13 CPU minutes of simulation. The whole run took 2 min 48 s of wal
 0.5 ns step the stage_clocked runs took 54 to 62 s each, and the phases runs were shorter still
 at 0.5 ns, but their figures moved by up to 0.14 V and 0.05 ns (clkgen datasheet).
 
+## select
+
+`signoff run signoff/select.toml -j 7` on 2026-12-22 on the 8-core machine, with one more
+ngspice run beside it: spec 281 s and faults 238 s of wall time. Each run's time is the age of
+its log against its deck. The sequence bench carries two clkgens and three spdts as loads, 424
+MOS in all; the power_on bench carries capacitors.
+
+| bench | MOS | simulated us | runs | seconds per run | seconds per MOS and simulated us |
+|---|---|---|---|---|---|
+| sequence (extracted "c") | 424 | 7.8 | 3 | 250 to 277 | 0.076 to 0.084 |
+| power_on (extracted "c") | 333 | 3.4 | 12 | 47 to 68 | 0.042 to 0.060 |
+| no_set_wait fault on the sequence row | 424 | 7.8 | 3 | about 235 | about 0.071 |
+
+That is about 37 CPU minutes. The "rc" extraction of select holds 2,691 wire resistors and 7,113
+capacitors, and its power_on deck ran 69 s for 0.2 us alone on the machine (345 s per simulated
+us, against 12.8 s on the "c" netlist and 12.3 s on the schematic, with the same number of time
+points), so select signs off on "c" in CI (manystage:select_rc in signoff/pending).
+
 ## sizing
 
 `manystage size` evaluates about 20,000 sizings (seeded differential evolution, population 8
@@ -175,29 +193,28 @@ section CI and budgets.
 
 | part | simulated us per run | runs | CPU minutes |
 |---|---|---|---|
-| pump2 steady, ripple, efficiency | 6 | 9 | 12.4 |
-| pump2 select | 45 | 3 | 30.9 |
-| pump2 overstress (11, 01, 00, 10, 11, 10 at 200 and 0 uA) | 40 | 3 | 27.5 |
-| nmos_min_width and short_diodes on vout (steady, merged) | 6 | 6 | 8.2 |
-| half_output_bank and half_pump_bank (ripple bench, Magic's netlist) | 6 | 6 | 14.8 |
-| overstress faults on their short rows (merged) | 9 to 13 | 9 | 22.7 |
+| pump2 steady, ripple, efficiency | 6 | 9 | 23.3 |
+| pump2 select | 45 | 3 | 58.1 |
+| pump2 overstress (11, 01, 00, 10, 11, 10 at 200 and 0 uA) | 40 | 3 | 51.7 |
+| nmos_min_width and short_diodes on vout (steady, merged) | 6 | 6 | 15.4 |
+| half_output_bank and half_pump_bank (ripple bench, Magic's netlist) | 6 | 6 | 22.5 |
+| overstress faults on their short rows (merged) | 9 to 13 | 9 | 42.7 |
 | doubler_stage ("rc", measured) | 6 | 6 | 3.8 |
-| spdt ("rc", measured, with its faults) | 2.1 to 3.5 | 84 | 4.5 |
-| clkgen and the logic cells ("rc", measured) | 0.5 to 6 | 36 | 16 |
-| select ("rc", estimated at its budget of 100 MOS) | 5 to 10 | about 6 | 4 |
-| fit check, four pump2 points on the schematic | 5 | 4 | 4.6 |
-| total | | about 170 | 149 |
+| spdt ("rc", measured, with its faults and the vh_step bench) | 1 to 3.5 | 87 | 4.8 |
+| clkgen and the logic cells ("rc", measured) | 0.5 to 6 | 36 | 16.5 |
+| select ("c", measured, with its fault) | 3.4 to 7.8 | 18 | 37 |
+| fit check, four pump2 points on the schematic | 5 | 4 | 8.6 |
+| total | | about 190 | 284 |
 
-The select row takes the cell at its MOS budget of 100 at three corners, at doubler_stage's
-0.085 s per MOS and simulated us. The clkgen and logic row is measured (sections above); it is
-larger than the first estimate, because every clkgen bench carries an extracted doubler_stage
-and runs at a finer step. 149 CPU minutes are about 20 minutes of wall time on 8 cores, where
-the select run of about 10 minutes at one corner sets the floor, and about 80 minutes on 2 cores
-once layout, DRC, LVS and the tests are added. CI therefore does not yet fit 60 minutes
-on a 2-core machine with pump2, and manystage:budget:ci_2core stays in signoff/pending. The
-levers, in this order, are fewer switching devices in pump2 (one four-phase generator gated per
-stage and the least logic that select allows), settle phases set by count from one measurement
-outside CI (never shorter windows), and windows of 10 clock periods.
+pump2 now holds 470 MOS on its merged netlist (137 in the stages, switches, SPDTs and clkgens,
+and 333 in select), so every pump2 row is scaled by 470 / 250 from the rates above, and the
+layout-only faults on Magic's netlist by 683 / 450. The select row is measured (section select).
+284 CPU minutes are about 40 minutes of wall time on 8 cores and about 2.5 hours on 2 cores, so
+CI cannot fit 60 minutes on a 2-core machine with pump2 as the architecture plans it, and
+manystage:budget:ci_2core stays in signoff/pending. The levers, in this order, are fewer devices
+in select (a dynamic register would save 4 MOS each, at the cost of its state when clk stops),
+settle phases set by count from one measurement outside CI, windows of 10 clock periods, and
+fewer corners for the pump2 rows that do not depend on them.
 
 This estimate is open as manystage:budget:pump2 in signoff/pending until the pump2 runs are
 measured.

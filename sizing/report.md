@@ -133,6 +133,22 @@ clkgen is sized by fixed rules, one a gate, checked by simulation at mos_tt, mos
 | mp_ph3_a | 2 | 0.5 | 1 | drives one driver input of the stage |
 | mp_ph3_b | 2 | 0.5 | 1 | drives one driver input of the stage |
 
+## select
+
+select holds 333 MOS, sized by fixed rules, one a kind of gate (see the select datasheet).
+
+| kind | MOS | NMOS W / L (um) | PMOS W / L (um) | rule |
+|---|---|---|---|---|
+| clock | 2 | 2 / 0.6 | 4 / 0.5, 2 finger(s) | clkb drives the transmission gate of every latch with a sharp edge, since en follows it |
+| inverter | 58 | 1 / 0.6 | 2 / 0.5, 1 finger(s) | the library inverter, as in the enable path of clkgen's gate bench |
+| sense | 3 | 0.3 / 40 | 1 / 0.5, 1 finger(s) | a long NMOS draws about a microampere through the two PMOS diodes |
+| level | 2 | 1 / 0.6 | 0.3 / 20, 1 finger(s) | a long PMOS load sets where the NMOS takes level down, and its current |
+| schmitt | 6 | 1 / 0.6 | 2 / 0.5, 1 finger(s) | the library schmitt, which cleans the slow edge of level |
+| complex | 184 | 1 / 0.6 | 2 / 0.5, 1 finger(s) | series devices are not widened, since nothing runs faster than the 20 MHz clock |
+| transmission | 38 | 1 / 0.6 | 2 / 0.5, 1 finger(s) | passes its input over the keeper, which it outdrives about eleven times |
+| keeper | 38 | 0.3 / 2 | 0.3 / 2, 1 finger(s) | long and narrow, so a transmission gate writes the latch at every corner |
+| rail | 2 | 2 / 0.6 | 4 / 0.5, 2 finger(s) | drives B_1, the lower rail of two SPDTs, in a few ns |
+
 ## Pump
 
 2 stage(s) in series, by the plan's equations, without the select logic, clocks or SPDTs:
