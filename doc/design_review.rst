@@ -517,7 +517,9 @@ part stays a row of signoff/pending until pump2 is built (step 5).
      - sequence_domino_wait and the domino rules of the sequence bench; pump2's overstress
        sweep in pump2:case:bypass_order.
 
-The earlier findings that name select are judged by the same benches. DR2-2 (the bypass order
+The select rows named below come from `signoff run signoff/select.toml` on 2026-12-22, which
+ended SIGNOFF PASS on the "c" extraction with its planted fault caught. The earlier findings
+that name select are judged by the same benches. DR2-2 (the bypass order
 and B_1 driven by select) by the sequence bench's bypass rules and sequence_lower_wait_min and
 sequence_lower_wait_max. DR2-4 (the power-on reset) by power_on_violations, power_on_forced,
 power_on_release and power_on_time. DR5-1 (C_n held reset through the collapse and set once the

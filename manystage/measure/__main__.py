@@ -146,6 +146,18 @@ def port_wave(run, port_nets, dut, port):
     return name, run.traces[name]
 
 
+def check_window(run, window, waves):
+    """The samples of one window, refused where a wave is not finite in it."""
+    time = run.traces["time"]
+    inside = samples(time, window, run.raw)
+    for name, wave in waves:
+        bad = ~np.isfinite(wave[inside])
+        if bad.any():
+            at = time[inside][np.argmax(bad)]
+            raise InputError(f"{run.raw}: {name} is not finite at {at * 1e6:.4f} us, in the window of {window.place}")
+    return inside
+
+
 def rail_error(run, out, rail, tag):
     """The largest |out - rail| over every sample of the windows of one tag."""
     windows = [window for window in run.windows if window.tag == tag]
@@ -153,12 +165,7 @@ def rail_error(run, out, rail, tag):
 
     best = None
     for window in windows:
-        inside = samples(time, window, run.raw)
-        for name, wave in (out, rail):
-            bad = ~np.isfinite(wave[inside])
-            if bad.any():
-                at = time[inside][np.argmax(bad)]
-                raise InputError(f"{run.raw}: {name} is not finite at {at * 1e6:.4f} us, in the window of {window.place}")
+        inside = check_window(run, window, (out, rail))
         gap = np.abs(out[1][inside] - rail[1][inside])
         index = int(np.argmax(gap))
         if best is None or gap[index] > best[0]:

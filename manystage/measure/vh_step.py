@@ -22,12 +22,7 @@ def figures(arguments):
     port_nets = measure.dut_nets(run, arguments.dut)
     out, high, low = (measure.port_wave(run, port_nets, arguments.dut, port) for port in ("out", "vh", "vl"))
     time = run.traces["time"]
-    inside = measure.samples(time, window, run.raw)
-    for name, wave in (out, high, low):
-        bad = ~np.isfinite(wave[inside])
-        if bad.any():
-            at = time[inside][np.argmax(bad)]
-            raise InputError(f"{run.raw}: {name} is not finite at {at * 1e6:.4f} us, in the window of {window.place}")
+    inside = measure.check_window(run, window, (out, high, low))
 
     # largest error and the error at the end
     gap = np.abs(out[1][inside] - high[1][inside])

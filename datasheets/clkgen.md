@@ -56,7 +56,8 @@ pulse.
 | what en drives | the NAND input, the en NWell and the pull-up of ph2 and ph3 |
 | glitches | none: en comes straight from the flip-flop and its buffer, whose reset acts only while en is low |
 
-The select logic is to keep these rules (row pump2:case:clkgen_enable). A spike on en while it
+The select logic keeps these rules, and its sequence bench drives two real clkgens from its en
+outputs with no runt (select datasheet, row sequence_runts). A spike on en while it
 is low drives ph2 and ph3 and their bottom plates high, and an en fall late in the window cuts
 ph2 (design review, DR6-4 to DR6-6).
 

@@ -238,5 +238,6 @@ through mp_h. A fast rise therefore puts h past the trip, mp_x pulls x up and ou
 Exploratory runs on the extracted netlist with other edges found that a rise in 5 ns stands up
 to 0.8 V at every corner, and a 1.3 V rise stands only if it takes at least 300 ns at mos_ss,
 400 ns at mos_tt and 600 ns at mos_ff. Independently of speed, a span above 4.7 to 4.8 V at
-mos_ff (5.2 to 5.3 V at mos_tt) trips the string, as in the domino. select must therefore slow
-the fall of VOUT at 00 to 01.
+mos_ff (5.2 to 5.3 V at mos_tt) trips the string, as in the domino. select therefore writes C_1
+again at 00 to 01, once C_2 has been reset beneath it (select datasheet, Rules), so a latch that
+flips is set afresh.
