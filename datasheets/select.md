@@ -212,6 +212,11 @@ prints its table.
 | detector release (V) | 2.23 | 2.46 | 2.00 |
 | code reached after VDD passes 3.0 V (us, largest of the four codes) | 0.30 | 0.35 | 0.25 |
 
+The slow ramps run outside CI on the same extraction, at mos_ss, with `signoff sim
+signoff/select.toml power_on --corner mos_ss --at tramp=10u --at d1=0,1 --at d2=0,1` on
+2026-12-22: at each of the four codes every forced register held, no rule broke, the detector let
+go at 2.35 to 2.46 V, and the code was reached 0.35 us or less after VDD passed 3.0 V.
+
 en moves up to 2.5 ns after a fall of clk at mos_ss, later than the dffr path of clkgen's gate
 bench, and the real clkgens of the sequence bench still show no runt, because ph2 rises later on
 the extracted clkgen as well.
@@ -261,4 +266,4 @@ capacitor on O1, the review saw O1's ripple flip C_1 and B_2 at that start (R1),
 show or rule out (pump2:case:stage2_start).
 
 The slow ramps of 10 us and 100 us run outside CI (see Results), because a clocked run of select
-costs about 0.06 s per MOS and simulated microsecond.
+costs about 13 s per simulated us (manystage:select_slow_ramps).
