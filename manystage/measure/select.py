@@ -10,8 +10,8 @@ from manystage.measure.phases import crossings, us
 SPDTS = ("c1", "b2", "c2")
 NEEDED = ("vdd", "clk", "d1", "d2", "en1", "en2", "b1") + tuple(f"{kind}_{spdt}" for spdt in SPDTS for kind in ("set", "reset"))
 
-# Least wait from en rising to the set of C_n, and from the reset of C_n to the fall of its rail,
-# in clock periods (select datasheet, Waits).
+# Least time that stage n's clock runs with C_n reset before C_n is set, and the time from the
+# reset of C_n to the fall of its rail, in clock periods (select datasheet, Waits).
 SET_WAIT = 2.0
 LOWER_WAIT = (1.0, 2.0)
 # In the domino, the least wait from the fall of B_1 to the set of B_2, and from that to the

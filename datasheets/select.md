@@ -8,11 +8,11 @@ and holds its own power-on reset.
 Each stage steps through four registers on the falling edge of clk. The rail register raises
 the stage's V_L rail (B_1 for stage 1, a set of B_2's SPDT for stage 2), the run register is
 en, the wait register counts the periods that the clock has run with the rail up, and the write
-register is the command of C_n's SPDT. A register follows its next state one period after the
-last, so every wait is a count of clock periods and no delay line sets one.
+register is the command of C_n's SPDT. Every register takes its next state at each fall of clk,
+so every wait is a whole number of clock periods and no delay line sets one.
 
 B_1 and every SPDT write follow their register half a period later, while clk is high. A write
-is therefore a pulse of about 24.5 ns in the high half of every period, repeated while its
+is therefore a pulse of about 24.9 ns in the high half of every period, repeated while its
 register holds, and a set never meets its reset. A repeated pulse finds the SPDT's 3.3 V latch
 already in its state and moves nothing (spdt datasheet, Ports).
 
@@ -49,7 +49,7 @@ The requests, the clears and the refresh are these.
 |---|---|---|
 | w1 | (P_1 and not por and (not rail2 or (rail1 and P_2))) or (rail1 and rail2 and (D2 or por)) | stage 1 starts only while stage 2's rail is down, stays on while stage 2 is wanted, and is held while stage 2 leaves |
 | w2 | P_2 and not por and ((P_1 and write1 and rail1) or (D1 and (run2 or (not rail1 and not write1)))) | stage 2 starts once stage 1 has settled at its code, and keeps running through the domino |
-| clear1 | rail2 and not run2 and wait2 and not write2 and run1 | the tail of stage 2's bypass under a running stage 1 (00 to 01) |
+| clear1 | rail2 and not run2 and wait2 and not write2 and run1 and P_1 | the tail of stage 2's bypass under a running stage 1 that stays wanted (00 to 01) |
 | clear2 | (rail1 and not run1 and not write1 and not wait1) or (write1 and not rail1 and not por) | stage 1 drops its rail under a running stage 2 (the domino), and the first period after the power-on reset |
 | fresh | por and not rail1 and not run1 and not run2 | the power-on reset once both clocks and B_1 are down |
 | por | vlow or not ready | the power-on reset |
@@ -69,7 +69,7 @@ just after a fall of clk (clkgen datasheet, Enable).
 | 01 to 10 passes through 11 | w2 waits for rail1 and write1 low | DR7-1 |
 | stage 2 is bypassed before stage 1 | w1 holds stage 1 while stage 2's rail is up and stage 2 leaves | review R3 |
 | 00 to 10 is the domino: B_2 and C_2 held reset and written back, B_2 before C_2 | clear drops rail2 and write2 as B_1 falls while run2 holds; then rail2, wait2 and write2 rise again | DR7-5 |
-| no change of a 3.3 V latch into the state that its HV latch holds at full span | B_2 and C_2 are reset in the domino as B_1 falls, when their spans have collapsed; the other writes oppose the state that the last write left | DR5-2 |
+| no change of a 3.3 V latch into the state that its HV latch holds at full span | every write but the domino's and the release's opposes the state that the last write left; in the domino B_2 and C_2 are reset as B_1 falls, two periods after C_1's reset, and whether their spans have collapsed by then is pump2's to show (pump2:case:bypass_order) | DR5-2 |
 | no set latch left flipped by a fast rise of V_H | at 00 to 01, clear1 resets C_1 once C_2 is reset beneath it, and C_1 is set again two periods later | DR7-3 |
 | each en from a register on the falling edge of clk through two inverters, reset only while en is low | the run registers have no reset; the power-on reset clears them through their next state | DR6-4, DR6-6 |
 | the power-on reset clears select, holds en1, en2 and B_1 low, brings every SPDT to its code-11 state, then enables the stages in order | see Power-on reset | DR2-4, review R5 |
@@ -131,8 +131,8 @@ DR7-4 allows and well inside those 300 ns. That leaves 3.7 to 4.1 V across the s
 SPDT for a few ns as the rail falls, against 3.9 to 4.3 V after one period. The peak is pump2's
 stretch row (peak_terminal_stretch) and stays open there.
 
-In the domino, O1 and VOUT settle within 62 ns of the fall of B_1, so B_2 is written back one
-period after B_1 falls. C_2 then waits two periods, as an enabled stage does, because its span
+In the domino, O1 and VOUT settled within 62 ns of the fall of B_1 in the settling runs (where
+B_2 and C_2 were reset as en1 fell), so B_2 is written back one period after B_1 falls. C_2 then waits two periods, as an enabled stage does, because its span
 grows from near 0 V as stage 2 pumps VOUT up again.
 
 ## Power-on reset
@@ -152,9 +152,10 @@ after por falls, write1 drops, and clear2 drops rail2, wait2 and write2, so ever
 SPDT is written reset, a change of its 3.3 V latch, and lands in its code-11 state whatever its
 two latches woke in. The stages are then enabled as from code 11.
 
-The release writes its resets at a span of about 2.1 to 2.3 V, the VDD of the release. A latch
-whose HV side woke on V_L takes that reset as a change into its held state (DR5-2), at two thirds
-of the full span. pump2's power-up bench measures the terminal peak of that write
+The release writes its resets at a span of about the VDD of the release, 2.0 to 2.5 V where the
+detector sets it and more where the refresh outlasts the detector on a fast ramp. A latch whose
+HV side woke on V_L takes that reset as a change into its held state (DR5-2), at less than the
+full span. pump2's power-up bench measures the terminal peak of that write
 (pump2:case:power_on_reset).
 
 ## Limits
@@ -165,7 +166,7 @@ The rows are the project's, set from the rules above and from the cells that sel
 |---|---|---|---|
 | sequence_violations | sequence.violations | 0 | every rule above, judged on each of the 12 changes |
 | sequence_changes | sequence.changes | at least 12 | the bench runs every change once |
-| sequence_set_wait | sequence.set_wait_min_periods | at least 2 periods | the span of a stage's SPDT passes 1.0 V after two periods of clock (Waits) |
+| sequence_set_wait | sequence.set_wait_min_periods | at least 2 periods | the span of C_n's SPDT passes 1.0 V after two periods of clock with C_n reset (Waits) |
 | sequence_lower_wait_min, _max | sequence.lower_wait_min_periods, _max_periods | 1 to 2 periods | DR7-4 |
 | sequence_domino_wait | sequence.domino_wait_min_periods | at least 1 period | O1 and VOUT settle within 62 ns of the fall of B_1 |
 | sequence_overlap | sequence.overlap_ns | 0 ns | set and reset never high together (spdt datasheet, Ports) |
@@ -187,7 +188,7 @@ write in its high half, and judge each rule period by period.
 | bench | deck | stimulus | figures |
 |---|---|---|---|
 | sequence | benches/sequence.sp | VDD ramps in 0.5 us; from 0.615 us the code runs 11 01 00 10 00 11 10 01 11 00 01 10 11, 12 periods each, D moving 10 ns after a rise of clk; each en into a real clkgen with its phases loaded as the stage loads them, B_1 into the lower rail of two real SPDTs, each write into a real SPDT whose rails hold a 3.3 V span | the rule checks of each period, the waits as measured, pulse widths and overlap, the runts of both clkgens, every SPDT output against its commanded rail at the end of each code |
-| power_on | benches/power_on.sp | VDD ramps in 1 us, dips to 1 V from 1.5 to 2 us and returns at 2.7 us; D at one of the four codes; every register held on its keeper node by a switched source in the state opposite to its reset and let go at 460 ns | forced nodes 5 ns after they are let go, the rules while and after the reset, the detector's release, the time from VDD's last pass of 3.0 V to the code |
+| power_on | benches/power_on.sp | VDD ramps in 1 us, dips to 1 V from 1.5 to 2 us and returns at 2.7 us; D at one of the four codes; each output into a capacitor of about its load; every register held on its keeper node by a switched source in the state opposite to its reset and let go at 460 ns | forced nodes 5 ns after they are let go, the rules while and after the reset, the detector's release, the time from VDD's last pass of 3.0 V to the code |
 
 ## Results
 
@@ -213,9 +214,11 @@ prints its table.
 | code reached after VDD passes 3.0 V (us, largest of the four codes) | 0.30 | 0.35 | 0.25 |
 
 The slow ramps run outside CI on the same extraction, at mos_ss, with `signoff sim
-signoff/select.toml power_on --corner mos_ss --at tramp=10u --at d1=0,1 --at d2=0,1` on
-2026-12-22: at each of the four codes every forced register held, no rule broke, the detector let
-go at 2.35 to 2.46 V, and the code was reached 0.35 us or less after VDD passed 3.0 V.
+signoff/select.toml power_on --corner mos_ss --at tramp=10u --at d1=0,1 --at d2=0,1` and with
+`--at tramp=100u --at d1=0 --at d2=0`, on 2026-12-22. At each of the four codes with the 10 us
+ramp, and at code 00 with the 100 us ramp (about 30 minutes of simulation), every forced register
+held, no rule broke, the detector let go at 2.32 to 2.46 V, and the code was reached 0.35 us or
+less after VDD passed 3.0 V.
 
 en moves up to 2.5 ns after a fall of clk at mos_ss, later than the dffr path of clkgen's gate
 bench, and the real clkgens of the sequence bench still show no runt, because ph2 rises later on
