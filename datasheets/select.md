@@ -220,6 +220,11 @@ ramp, and at code 00 with the 100 us ramp (about 30 minutes of simulation), ever
 held, no rule broke, the detector let go at 2.32 to 2.46 V, and the code was reached 0.35 us or
 less after VDD passed 3.0 V.
 
+On the "rc" extraction, `signoff sim signoff/select_rc.toml power_on --corner mos_ss --at d1=0
+--at d2=0` took 25 minutes on 2026-12-22 and gave the figures of the "c" run at code 00: no rule
+broken, no forced register lost, the detector letting go at 2.457 V (2.458 V on "c"), and the
+code reached 0.345 us after VDD passed 3.0 V (0.345 us on "c").
+
 en moves up to 2.5 ns after a fall of clk at mos_ss, later than the dffr path of clkgen's gate
 bench, and the real clkgens of the sequence bench still show no runt, because ph2 rises later on
 the extracted clkgen as well.

@@ -96,6 +96,17 @@ with an empty HOME.
 
 clkgen's sign-off peaked at 4.5 GB in one process of the sign-off, the logic cells' at 0.41 GB.
 
+With select in, whole CI runs were made on 2026-12-22 in fresh clones with an empty HOME: on
+8 cores on a316f07, beside three ngspice runs of select outside CI, and held to two cores on
+3d7dc19, with those runs kept on the other six cores.
+
+| run | wall time | pytest | size and netlists (fresh) | stage bench through manystage sim | doubler_stage | spdt | logic cells | clkgen | select |
+|---|---|---|---|---|---|---|---|---|---|
+| 8 cores | 1262 s | 128 s | 41 s | 16 s | 112 s | 98 s | 21 s | 184 s | 579 s |
+| 2 cores (`taskset -c 0,1`) | 2134 s | 134 s | 39 s | 29 s | 204 s | 181 s | 45 s | 401 s | 1032 s |
+
+select's sign-off peaked at 0.43 GB.
+
 ## spdt
 
 The SPDT is signed off on Magic's netlist with parasitics "rc", which holds 31 MOS (one per
