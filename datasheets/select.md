@@ -223,7 +223,10 @@ less after VDD passed 3.0 V.
 On the "rc" extraction, `signoff sim signoff/select_rc.toml power_on --corner mos_ss --at d1=0
 --at d2=0` took 25 minutes on 2026-12-22 and gave the figures of the "c" run at code 00: no rule
 broken, no forced register lost, the detector letting go at 2.457 V (2.458 V on "c"), and the
-code reached 0.345 us after VDD passed 3.0 V (0.345 us on "c").
+code reached 0.345 us after VDD passed 3.0 V (0.345 us on "c"). `signoff sim signoff/select_rc.toml
+sequence --corner mos_ss` took 94 minutes and met every sequence row with the "c" run's figures:
+no rule broken over the 12 changes, the same waits, writes of 24.93 ns, no runt, en up to 2.54 ns
+after a fall of clk, and every SPDT within 10.6 mV of its rail.
 
 en moves up to 2.5 ns after a fall of clk at mos_ss, later than the dffr path of clkgen's gate
 bench, and the real clkgens of the sequence bench still show no runt, because ph2 rises later on
