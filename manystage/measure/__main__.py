@@ -281,6 +281,14 @@ def _folder_raw(arguments):
     return folder / arguments.raw
 
 
+def report(violations, figures):
+    """Each violation, then each figure, as signoff reads them."""
+    for at, text in violations:
+        print(f"violation at {phases.us(at)}: {text}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def sequence_figures(arguments):
     traces = raw.read(_folder_raw(arguments))
     try:
@@ -288,12 +296,8 @@ def sequence_figures(arguments):
     except InputError as err:
         raise InputError(f"{arguments.raw}: {err}") from None
 
-    # each change, then each violation, then the figures
     print(f"{len(seen)} changes of the code: " + ", ".join(f"{change.old} to {change.new}" for change in seen))
-    for at, text in violations:
-        print(f"violation at {phases.us(at)}: {text}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(violations, figures)
 
 
 def power_on_figures(arguments):
@@ -316,10 +320,7 @@ def power_on_figures(arguments):
         figures, violations = select.power_on(traces, release, forced)
     except InputError as err:
         raise InputError(f"{arguments.raw}: {err}") from None
-    for at, text in violations:
-        print(f"violation at {phases.us(at)}: {text}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(violations, figures)
 
 
 def saves(arguments):
