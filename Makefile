@@ -13,7 +13,7 @@ PY := python3
 STEP = /usr/bin/time -f "step $@: %e s, peak %M kB"
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv size netlists gds rings sim signoff run pytest fresh test pending clean
+.PHONY: all venv size netlists gds rings antenna sim signoff run pytest fresh test pending clean
 
 all: run
 
@@ -35,6 +35,10 @@ gds:
 
 rings:
 	for cell in $(RING_CELLS); do $(STEP) $(PY) rules/rings.py --require-mim --require-tub build/gds/$$cell.gds || exit 1; done
+
+# the kit's antenna deck on every drawn cell, through the kit's runner, a run folder each
+antenna:
+	$(STEP) $(PY) rules/antenna.py --out build/antenna $(CELLS:%=build/gds/%.gds)
 
 sim: netlists
 	$(STEP) $(PY) -m manystage.cli sim --bench stage --corners mos_tt,mos_ss,mos_ff -j $(JOBS)
@@ -59,7 +63,7 @@ pending:
 	@cat signoff/pending
 
 test: venv
-	$(MAKE) pytest fresh sim gds rings signoff pending
+	$(MAKE) pytest fresh sim gds rings antenna signoff pending
 
 clean:
 	rm -rf build spec

@@ -614,3 +614,29 @@ slowing the fall of VOUT (Circuit, DR7-3); stage 2 is bypassed before stage 1 at
 to 01; the power-on reset bypasses both stages in order and holds on until its refresh is
 written (Circuit); and select signs off on its "c" extraction in CI, with the "rc" run outside
 CI (manystage:select_rc in signoff/pending).
+
+Antenna rules
+-------------
+
+The specification asks for no error on the kit's full DRC deck. signoff runs that deck with the
+antenna rules left out and says so in its output, so until this step a gate that collects too
+much metal would have passed every check in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AN-1
+     - A gate on a long route, such as pump2's, breaks the kit's antenna ratio and nothing in CI
+       runs the antenna rules.
+     - medium
+     - `make antenna` runs the kit's antenna deck through the kit's runner on every drawn cell
+       in `make test`, and fails on a violation or on a cell it could not check. The twelve
+       cells are clean.
+     - fault long_gate_wire in signoff/logic.toml (fails the step with Ant.b_Metal2);
+       tests/test_antenna.py, with three real runs of the kit's deck on inv.

@@ -65,6 +65,14 @@ def klayout_python(kit=KIT):
     return [str(path) for path in paths]
 
 
+def drc_runner(kit=KIT):
+    """The kit's KLayout DRC runner, run_drc.py, which also runs the antenna deck."""
+    path = kit_dir(kit) / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    if not path.is_file():
+        raise InputError(f"kit {kit}: no DRC runner at {path}")
+    return path
+
+
 def doc_dir(kit=KIT):
     path = kit_dir(kit) / "libs.doc"
     if not path.is_dir():

@@ -19,8 +19,8 @@ On a fresh machine two commands do all the set-up and the work:
 
     make run     # venv and package, sizing, netlists, layout and sign-off of every built cell
     make test    # the tests, the freshness check of the sizing and netlists, the stage bench
-                 # through manystage sim, the rings check, sign-off of every built cell, and
-                 # the pending list
+                 # through manystage sim, the rings and antenna checks, sign-off of every built
+                 # cell, and the pending list
 
 Both create a virtual environment in .venv and install the package into it with
 `pip install -e '.[test]'`. PDK_ROOT must point at a folder that holds the ihp-sg13g2 kit
@@ -32,7 +32,7 @@ Both create a virtual environment in .venv and install the package into it with
 |---|---|
 | Python 3.11 | the package |
 | ngspice | every bench |
-| KLayout (the Python module) | layout generation with the kit's SG13_dev PCells, and the rings check |
+| KLayout (the Python module and the klayout program) | layout generation with the kit's SG13_dev PCells, the rings check, and the kit's antenna deck |
 | signoff | the sign-off: DRC, LVS, extraction and every specification row after extraction |
 | Magic and Netgen | called by signoff |
 | GNU time | the time and peak memory that CI prints for each step |
@@ -96,11 +96,29 @@ manystage/topology.py, from which both views are written.
 | cells/ | netlists written by `manystage netlist` |
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations, the locked limits copies and the pending list |
-| rules/ | the project's own layout rule check (dummy and guard rings) |
+| rules/ | the project's own layout rule check (dummy and guard rings) and the antenna step |
 | manystage/layout/ | the layout generators, with the router that wires the logic cells, clkgen and select |
 | datasheets/ | one per cell |
 | doc/ | the design review table and the simulation budget |
 | tests/ | pytest, with tests/cases/ (inputs the project writes), tests/faults/ (planted faults) |
+
+## Layout checks
+
+The specification asks for no error on the kit's full DRC deck, with density and fill left to a
+finished tile. The deck's rules are run in three places.
+
+| rules | run by | where it fails |
+|---|---|---|
+| the kit's DRC rules, antennas aside | `signoff run`, on each cell of a configuration | the drc check of the sign-off |
+| the kit's antenna rules (Ant.a to Ant.i) | `make antenna`: rules/antenna.py runs the kit's deck through the kit's runner (`run_drc.py --antenna_only`) on every drawn cell, in build/antenna/CELL | a violation, with its cell, rule and place, or a cell that could not be checked |
+| dummy rings around MIM arrays and guard rings around tubs (the project's own) | `make rings`: rules/rings.py on doubler_stage and spdt | RING.dummy or RING.guard |
+| density and fill | not run | they wait for a finished tile |
+
+`make test` runs the antenna step after the layouts. Its exit status is 0 when every cell is
+clean, 1 when any cell has a violation and 2 when any cell could not be checked: a missing GDS,
+a runner that is not found or exits other than 0 or 1, or a report that is missing, empty,
+garbled or lacks the deck's rules. The planted fault long_gate_wire (signoff/logic.toml) draws a
+600 um Metal2 wire on the input of inv, and the step must fail on it with Ant.b_Metal2.
 
 ## Limits
 

@@ -185,6 +185,15 @@ capacitors, and its power_on deck ran 69 s for 0.2 us alone on the machine (345 
 us, against 12.8 s on the "c" netlist and 12.3 s on the schematic, with the same number of time
 points), so select signs off on "c" in CI (manystage:select_rc in signoff/pending).
 
+## antenna step
+
+`make antenna` runs the kit's antenna deck through the kit's runner on the twelve drawn cells, one
+after the other with one thread each. On 2026-12-22 it took 33.6 s of wall time on the 8-core
+machine (2.4 to 4.0 s a cell, select the longest), measured by `make antenna` on the layouts of
+the working tree that became the antenna commit. Its planted fault, long_gate_wire in
+signoff/logic.toml, rebuilds every layout and runs the step in signoff's copy: 127 s for
+`signoff run signoff/logic.toml --only faults` on the same machine. No ngspice run is added.
+
 ## sizing
 
 `manystage size` evaluates about 20,000 sizings (seeded differential evolution, population 8

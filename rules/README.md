@@ -45,3 +45,25 @@ When a ring is open, the check bridges the gap by growing and shrinking the tap 
 Note that the kit's ptap1 PCell stops its Metal1 0.21 um short of each end of the strip. A guard ring built from butted ptap1 strips therefore needs Metal1 added at the corners, or it fails RING.guard with an open Metal1 ring.
 
 Layer numbers are read from the kit's `sg13g2.lyp` at run time.
+
+# Antenna step
+
+signoff runs the kit's DRC rules with the antenna rules left out, so the project runs them:
+`rules/antenna.py` runs the kit's antenna deck through the kit's own runner, `run_drc.py
+--antenna_only --density_thr=1`, on each GDS it is given, one run folder a cell.
+
+```
+python3 rules/antenna.py --out build/antenna build/gds/inv.gds build/gds/select.gds
+```
+
+The top cell is taken from the file's name. The step reads the report database of each run
+itself (the runner's verdict is not enough): it needs the sections top-cell, categories and
+items, the rules Ant.a, Ant.c, Ant.b_Metal1 and Ant.e_Metal1 among the categories, and a shape
+on every item. Each violation is printed with its cell, rule and place in um, in the
+coordinates of the cell that holds it, and each cell ends with a line of its verdict.
+
+| Exit status | Meaning |
+| --- | --- |
+| 0 | Every cell clean |
+| 1 | A violation in at least one cell, and every cell checked |
+| 2 | At least one cell not checked: no GDS, no runner, a runner exit other than 0 or 1, a report that is missing, empty, garbled or incomplete, or a runner that found violations its report does not list |
