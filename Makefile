@@ -13,7 +13,7 @@ PY := python3
 STEP = /usr/bin/time -f "step $@: %e s, peak %M kB"
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv size netlists gds rings antenna sim signoff run pytest fresh test pending clean
+.PHONY: all venv size netlists gds rings antenna sim pump2 signoff run pytest fresh test pending clean
 
 all: run
 
@@ -40,14 +40,20 @@ rings:
 antenna:
 	$(STEP) $(PY) rules/antenna.py --out build/antenna $(CELLS:%=build/gds/%.gds)
 
+# the stage bench, and pump2's steady bench on its schematic until pump2 is drawn
 sim: netlists
 	$(STEP) $(PY) -m manystage.cli sim --bench stage --corners mos_tt,mos_ss,mos_ff -j $(JOBS)
+	$(STEP) $(PY) -m manystage.cli sim --bench steady --corners mos_tt --out build/sim_pump2
+
+# every built bench of pump2 at the three corners, on its schematic
+pump2: netlists
+	$(STEP) $(PY) -m manystage.cli sim --bench steady,ripple,efficiency --corners mos_tt,mos_ss,mos_ff -j $(JOBS) --out build/sim_pump2
 
 signoff: netlists gds
 	for config in $(CONFIGS); do $(STEP) signoff run signoff/$$config.toml || exit 1; cat build/signoff/$$config/spec/table.md; done
 
 run: venv
-	$(MAKE) size signoff
+	$(MAKE) size signoff pump2
 
 pytest: venv
 	$(STEP) $(PY) -m pytest -q

@@ -41,6 +41,9 @@ def check(data, path):
         except KeyError:
             raise InputError(f"{path}: unknown cell {name}") from None
         _check_cell(cell, sized, f"{path}: {name}")
+        for instance in cell.instances:
+            if instance.cell not in cells:
+                raise InputError(f"{path}: {name}.{instance.name} is an instance of {instance.cell}, which the sizing does not hold")
 
 
 def _check_cell(cell, sized, where):

@@ -24,6 +24,15 @@ class Bank:
 
 
 @dataclass(frozen=True)
+class Instance:
+    """An instance of another cell of this project, its nets in the order of that cell's ports."""
+
+    name: str
+    cell: str
+    nets: tuple
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     ports: tuple
@@ -31,6 +40,7 @@ class Cell:
     banks: tuple
     # gates of a logic cell in their order along the row: (gate name, device names)
     gates: tuple = ()
+    instances: tuple = ()
 
     def device(self, name):
         for mos in self.devices:
@@ -378,6 +388,38 @@ def select():
     return _gates("select", ports, parts)
 
 
+def pump(stages=2):
+    """The pump of stages doublers in series, with its bypass switches, SPDTs, clocks and select.
+
+    Stage n runs from IN_n to OUT_n (IN_1 = vin, OUT_1 = IN_2 = o1, OUT_N = vout). Its bypass
+    PMOS joins the two, with its gate on C_n and its NWell on OUT_n. The SPDT of C_n sits on the
+    rails (B_n, OUT_n), and the SPDT of B_{n+1} on (B_n, OUT_n), so each spans one VIN.
+    """
+    if stages != 2:
+        raise ValueError(f"select orders two stages, so the pump has 2 stages, not {stages}")
+    outs = [f"o{n}" for n in range(1, stages)] + ["vout"]
+    ins = ["vin"] + outs[:-1]
+    devices, instances = [], []
+    instances.append(Instance("xsel", "select", ("d1", "d2", "clk", "en1", "en2", "b1", "set_c1", "reset_c1",
+                                                  "set_b2", "reset_b2", "set_c2", "reset_c2", "vin", "vss")))
+    for n in range(1, stages + 1):
+        phases = tuple(f"ph{n}{k}" for k in (1, 2, 3, 4))
+        instances.append(Instance(f"xgen{n}", "clkgen", ("clk", f"en{n}", *phases, "vin", "vss")))
+        instances.append(Instance(f"xstage{n}", "doubler_stage", (ins[n - 1], outs[n - 1], *phases, "vin", "vss")))
+        devices.append(Mos(f"mp_bypass{n}", PMOS, outs[n - 1], f"c{n}", ins[n - 1], outs[n - 1]))
+        instances.append(Instance(f"xc{n}", "spdt", (f"set_c{n}", f"reset_c{n}", outs[n - 1], f"b{n}", f"c{n}", "vin", "vss")))
+        if n < stages:
+            instances.append(Instance(f"xb{n + 1}", "spdt", (f"set_b{n + 1}", f"reset_b{n + 1}", outs[n - 1], f"b{n}",
+                                                             f"b{n + 1}", "vin", "vss")))
+    banks = (Bank("cout", "vout", "vss"),)
+    ports = ("vin", "vss", "clk", "d1", "d2", "vout")
+    return Cell(f"pump{stages}", ports, tuple(devices), banks, instances=tuple(instances))
+
+
+def pump2():
+    return pump(2)
+
+
 # the logic cells, signed off together as one library
 LOGIC = ("inv", "nand2", "nor2", "invg", "nor2g", "delay", "schmitt", "dffr")
 
@@ -394,6 +436,7 @@ CELLS = {
     "dffr": dffr,
     "clkgen": clkgen,
     "select": select,
+    "pump2": pump2,
 }
 
 
@@ -401,3 +444,9 @@ def cell(name):
     if name not in CELLS:
         raise KeyError(name)
     return CELLS[name]()
+
+
+def mos_count(name):
+    """MOS of a cell, counted through every instance of another cell."""
+    found = cell(name)
+    return len(found.devices) + sum(mos_count(instance.cell) for instance in found.instances)

@@ -37,16 +37,6 @@ def test_stage_equations_by_arithmetic():
     assert stage.eff < stage.eff_schematic
 
 
-def test_pump_of_one_and_two_stages():
-    data = sizing.load()
-    stage = hand.stage(data)
-    for stages in (1, 2):
-        vout, efficiency = hand.pump(stage, stages)
-        print(f"{stages} stage(s): {vout:.3f} V, {efficiency:.1f} %")
-        assert vout == pytest.approx((stages + 1) * 3.3 - stages * 200e-6 * stage.r_out)
-        assert 0 < efficiency < 100
-
-
 def test_more_current_means_more_drop_and_droop():
     data = sizing.load()
     light = hand.stage(data, hand.Point(iload=100e-6))

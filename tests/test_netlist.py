@@ -56,7 +56,16 @@ def test_unknown_cell():
     result = run_cli("layout", "nocell")
     assert result.returncode == 2
     assert result.stderr.strip() == ("manystage layout: unknown cell nocell (cells: clkgen, delay, dffr, doubler_stage,"
-                                     " inv, invg, nand2, nor2, nor2g, schmitt, select, spdt)")
+                                     " inv, invg, nand2, nor2, nor2g, pump2, schmitt, select, spdt)")
+
+
+def test_cell_without_layout_generator():
+    # pump2 is netlisted but not drawn yet
+    result = run_cli("layout", "pump2")
+    print(result.stderr)
+    assert result.returncode == 2
+    assert result.stderr.strip().startswith("manystage layout: no layout generator for cell pump2")
+    assert len(result.stderr.strip().splitlines()) == 1
 
 
 def test_wrong_kit_name():

@@ -206,6 +206,27 @@ def test_unknown_bench_fails(stand_in):
     assert calls(stand_in) == []
 
 
+def test_bench_not_built_names_its_pending_rows(stand_in):
+    # a row reads the bench "later", which no configuration holds; the pending list names one of its two rows
+    print("running a bench that rows read but no configuration holds yet")
+    configs = stand_in / "configs"
+    configs.mkdir()
+    (configs / "pair.toml").write_text((CONFIGS / "pair.toml").read_text() + (
+        '\n[[spec]]\nname = "later_gain"\nfigure = "later.gain_db"\nmin = 1\n'
+        '\n[[spec]]\nname = "later_delay"\nfigure = "later.delay_ns"\nmax = 1\n'
+        '\n[[spec]]\nname = "pair_area"\nfigure = "pair.area_um2"\nmax = 1\n'))
+    (configs / "pending").write_text("# open\npair:spec:later_gain    not built yet\n")
+    with pytest.raises(InputError) as raised:
+        batch.run(arguments(stand_in, bench="later"), configs)
+    print(raised.value)
+    assert str(raised.value) == (f"bench later is not built yet; its rows stand in {configs / 'pending'}: pair:spec:later_gain; "
+                                 f"and these are not in {configs / 'pending'}: pair:spec:later_delay")
+    assert calls(stand_in) == []
+    # a layout figure names a cell, not a bench
+    with pytest.raises(InputError, match="^unknown bench pair "):
+        batch.run(arguments(stand_in, bench="pair"), configs)
+
+
 def test_unknown_corner_fails(stand_in):
     print("running at an unknown corner")
     with pytest.raises(InputError, match="pair.toml: unknown corner mos_ff"):

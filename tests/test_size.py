@@ -210,11 +210,13 @@ def test_report_serves_one_and_two_stages():
     from manystage.size import report
     data = sizing.load()
     margins = optimise.slack(data, GOAL)
-    stage = optimise.figures(data, GOAL)[0]
+    modes = {mode.code: mode for mode in hand.pump2_modes(data, GOAL.point)}
     for stages in (1, 2):
         text = report.render(data, GOAL, margins, stages, None, "manystage size")
-        vout, _ = hand.pump(stage, stages, GOAL.point)
-        print(f"{stages} stage(s): {vout:.2f} V")
-        assert f"{stages} stage(s) in series" in text
-        assert f"| vout | at least 8 V | {vout:.2f} V |" in text
+        print(f"{stages} stage(s): code 00 at {modes['00'].vout:.3f} V")
+        assert f"(this report: {stages})" in text
+        assert f"| mos_ss | 00 | 2 | {modes['00'].vout:.3f} V |" in text
+        assert f"| mos_ss | 01 | 1 | {modes['01'].vout:.3f} V |" in text
         assert "No stage bench run on this sizing is recorded" in text
+
+

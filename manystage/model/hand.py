@@ -64,10 +64,12 @@ def ron(entry, model, process):
     return devices.ron(model, entry["w_um"], entry["l_um"], process)
 
 
-def node_caps(cell, sized, process):
-    """Parasitic capacitance of every switching node: gates on it, and junctions of drains and sources."""
+def node_caps(cell, sized, process, nets=None):
+    """Parasitic capacitance of every switching node (or of the nets given): gates on it, and junctions of drains and sources."""
     found = {}
     for mos in cell.devices:
+        if nets is not None and not {mos.gate, mos.drain, mos.source} & set(nets):
+            continue
         entry = sized["devices"][mos.name]
         gate = devices.gate_cap(mos.model, entry["w_um"], entry["l_um"], process)
         junction = devices.drain_cap(mos.model, entry["w_um"], process)
@@ -124,8 +126,59 @@ def stage(sizing, point=Point()):
     )
 
 
-def pump(stage_figures, stages, point=Point(), p_control=0.0):
-    """Output and efficiency of a pump of equal stages in series, the plan's equations."""
-    vout = (stages + 1) * point.vin - stages * point.iload * stage_figures.r_out
-    p_in = (stages + 1) * point.vin * point.iload + stages * (stage_figures.p_plate + stage_figures.p_switching) + p_control
-    return vout, 100 * vout * point.iload / p_in
+@dataclass(frozen=True)
+class Mode:
+    """Hand figures of pump2 in one code: output, ripple, input power and efficiency."""
+
+    code: str
+    stages: int
+    vout: float
+    ripple: float
+    p_control: float
+    p_in: float
+    eff: float
+    eff_schematic: float
+
+
+# each code of pump2 with the stages that pump and the bypass switches in the load's path
+MODES = (("11", 0, ("mp_bypass1", "mp_bypass2")), ("01", 1, ("mp_bypass2",)), ("10", 1, ("mp_bypass1",)), ("00", 2, ()))
+# the select nets that switch every period in a settled code: the clock, its inverse, and the
+# write pulse that select repeats to each of the three SPDTs
+SELECT_SWITCHING = ("clk", "clkb")
+SPDT_PULSES = 3
+
+
+def control_power(sizing, point, stages):
+    """Power of the clocks and select: the clock nets of select and of both clkgens, every net of a running clkgen, and the repeated writes."""
+    energy = point.vdd**2 * point.fclk
+    sized = sizing["cells"]
+    select = node_caps(topology.cell("select"), sized["select"], point.process, (*SELECT_SWITCHING, "set_c1"))
+    generator = node_caps(topology.cell("clkgen"), sized["clkgen"], point.process)
+    spdt = sized["spdt"]["devices"]["mn_set"]
+    # one write pulse net: a nor2 output of select and the gate of the SPDT's input device
+    pulse = select["set_c1"] + devices.gate_cap(topology.NMOS, spdt["w_um"], spdt["l_um"], point.process)
+    running = sum(value for net, value in generator.items() if net != "en")
+    idle = generator["clk"]
+    total = sum(select[net] for net in SELECT_SWITCHING) + SPDT_PULSES * pulse
+    total += stages * running + (2 - stages) * idle
+    return total * energy
+
+
+def pump2_modes(sizing, point=Point()):
+    """pump2's hand figures in each code: the plan's equations with the bypass switches and the control power."""
+    figures = stage(sizing, point)
+    switches = sizing["cells"]["pump2"]["devices"]
+    unit = sizing["unit_cap"]
+    cout = sizing["cells"]["pump2"]["banks"]["cout"]["units"] * unit_cap(unit["w_um"], unit["l_um"], point.process)
+    found = []
+    for code, stages, path in MODES:
+        r_bypass = sum(ron(switches[name], topology.PMOS, point.process) for name in path)
+        vout = (stages + 1) * point.vin - point.iload * (stages * figures.r_out + r_bypass)
+        p_control = control_power(sizing, point, stages)
+        p_ideal = (stages + 1) * point.vin * point.iload
+        p_in = p_ideal + stages * (figures.p_plate + figures.p_switching) + p_control
+        p_schematic = p_ideal + stages * figures.p_switching + p_control
+        p_out = vout * point.iload
+        ripple = point.iload / (2 * point.fclk * cout) if stages else 0.0
+        found.append(Mode(code, stages, vout, ripple, p_control, p_in, 100 * p_out / p_in, 100 * p_out / p_schematic))
+    return found

@@ -83,7 +83,7 @@ def parameters(model, w_um, l_um, process, path=devices.DATA):
 
 def gate_cap(model, w_um, l_um, process, path=devices.DATA):
     # Past the longest swept length, extend the gate charge linearly in L (k' and Vt are held
-    # in parameters()). mp_h is 20 um long, twice the sweep, and both hold for a long channel.
+    # in parameters()), which holds for a long channel such as mn_x's.
     l_swept, lengths = swept(model, l_um, process, path)
     if l_um == l_swept:
         return devices.gate_cap(model, w_um, l_um, process, path)

@@ -22,6 +22,10 @@ def cell_text(name, sizing, source):
             f" w={kit.um(entry['w_um'])} l={kit.um(entry['l_um'])} ng={entry['ng']}"
         )
 
+    # another cell of the project, repeated rather than multiplied
+    for instance in cell.instances:
+        lines.append(f"{instance.name} {' '.join(instance.nets)} {instance.cell}")
+
     # one kit instance per unit, so no multiplier is needed
     for bank in cell.banks:
         for index in range(sized["banks"][bank.name]["units"]):

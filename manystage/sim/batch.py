@@ -17,6 +17,8 @@ from manystage.files import write_atomic
 
 CONFIGS = Path("signoff")
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+# figures of a cell's layout (CELL.area_um2), which no bench makes
+LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
 RESULT_COLUMNS = ["cell", "bench", "corner", "parameters", "figure", "value", "unit", "rows", "netlist"]
 
 
@@ -102,10 +104,16 @@ def plan(benches, corners, configs):
     if not files:
         raise InputError(f"{configs}: no sign-off configuration")
 
-    # find the configuration of every bench (a library's benches name its cells, not the file)
-    owners, strays = {}, {}
+    # find the configuration of every bench (a library's benches name its cells, not the file),
+    # and the rows that read a bench no configuration holds yet
+    owners, strays, unbuilt = {}, {}, {}
     for path in files:
         merged = spec.configuration(path)
+        benches_here = {entry["name"] for entry in merged["bench"]}
+        for entry in merged["spec"]:
+            source, _, figure = str(entry.get("figure", "")).partition(".")
+            if source and source not in benches_here and figure not in LAYOUT_FIGURES:
+                unbuilt.setdefault(source, []).append(f"{path.stem}:spec:{entry['name']}")
         held = {path.stem, *(entry["name"] for entry in merged["cell"])}
         for entry in merged["bench"]:
             named = entry.get("cell") or path.stem
@@ -114,6 +122,16 @@ def plan(benches, corners, configs):
                 strays[entry["name"]] = f"{path}: bench {entry['name']} names cell {stray[0]}, which the configuration does not hold"
             owners.setdefault(entry["name"], set()).add(path.stem)
     for bench in benches:
+        if bench not in owners and bench in unbuilt:
+            pending = pending_keys(configs / "pending")
+            listed = [key for key in unbuilt[bench] if key in pending]
+            unlisted = [key for key in unbuilt[bench] if key not in pending]
+            words = [f"bench {bench} is not built yet"]
+            if listed:
+                words.append(f"its rows stand in {configs / 'pending'}: {', '.join(listed)}")
+            if unlisted:
+                words.append(f"and these are not in {configs / 'pending'}: {', '.join(unlisted)}")
+            raise InputError("; ".join(words))
         if bench not in owners:
             raise InputError(f"unknown bench {bench} (benches in {configs}: {', '.join(sorted(owners)) or 'none'})")
         if bench in strays:
@@ -138,6 +156,15 @@ def plan(benches, corners, configs):
             if bench not in read:
                 raise InputError(f"{cell.config}: no [[spec]] row reads a figure of bench {bench}, so signoff sim reports none")
     return list(cells.values())
+
+
+def pending_keys(path):
+    """The keys of the pending list, the first word of every row."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        return set()
+    return {line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")}
 
 
 def configuration(name, path, bench, corners):

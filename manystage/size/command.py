@@ -10,7 +10,7 @@ from pathlib import Path
 from manystage import kit, netlist, sizing, units
 from manystage.errors import InputError
 from manystage.files import write_atomic
-from manystage.size import compare, logic, optimise, report, spdt
+from manystage.size import compare, logic, optimise, pump, report, spdt
 
 RELEASED_STAGES = (1, 2)
 COMPARE_PATH = Path("sizing/ngspice_ss.json")
@@ -84,18 +84,24 @@ def run(arguments):
     print(f"size: {evaluations} sizings evaluated, area {optimise.area_um2(found):.0f} um2", flush=True)
     found["cells"]["spdt"] = spdt.sizing()
     found["cells"].update(logic.sizing())
-    print("size: spdt, the logic cells and clkgen from fixed rules", flush=True)
+    found["cells"]["pump2"] = pump.sizing(found, goal.point)
+    print("size: spdt, the logic cells, clkgen and select from fixed rules; pump2's bypass switches and output "
+          "capacitor from the stage's hand figures", flush=True)
 
     # refuse what the layout cannot draw
     from manystage import layout
 
     sizing.check(found, "the optimiser's sizing")
-    for name in found["cells"]:
+    drawn = [name for name in found["cells"] if name in layout.GENERATORS]
+    for name in drawn:
         try:
             layout.draw_cell(name, found)
         except InputError as err:
             raise InputError(f"the layout cannot draw the sizing of {name}: {err}") from None
-    print(f"size: the layout draws {', '.join(found['cells'])}", flush=True)
+    print(f"size: the layout draws {', '.join(drawn)}", flush=True)
+    undrawn = [name for name in found["cells"] if name not in drawn]
+    if undrawn:
+        print(f"size: no layout generator yet for {', '.join(undrawn)}", flush=True)
 
     # render the sizing and its netlists
     out = Path(arguments.out)

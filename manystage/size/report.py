@@ -4,7 +4,7 @@ from dataclasses import replace
 
 from manystage import topology, spec
 from manystage.model import hand
-from manystage.size import logic, optimise, spdt
+from manystage.size import logic, optimise, pump, spdt
 
 RULES = {
     "mn_a": "searched", "mp_a": "searched", "mn_d1b": "searched", "mp_d1b": "searched",
@@ -159,19 +159,45 @@ def render(data, goal, margins, stages, compared, line):
         out += _table(("kind", "MOS", "NMOS W / L (um)", "PMOS W / L (um)", "rule"), rows)
         out += [""]
 
-    # pump
-    out += ["## Pump", ""]
+    # pump2
+    top = data["cells"]["pump2"]
+    out += ["## pump2", "",
+            "pump2 adds two bypass switches and the output capacitor to its cells. Each bypass PMOS is the "
+            "narrowest on the finger grid that meets its rule at mos_ss with the length floor, and the output "
+            f"capacitor is the fewest units that reach {pump.COUT_F * 1e12:g} pF at mos_tt. The sizing is the same "
+            f"whether `size` is asked for one stage or two (this report: {stages}).", ""]
+    rows = [(name, f"{entry['w_um']:g}", f"{entry['l_um']:g}", entry["ng"], entry["group"], pump.rule(name))
+            for name, entry in top["devices"].items()]
+    out += _table(("device", "W (um)", "L (um)", "fingers", "group", "rule"), rows)
+    out += [""]
+    cout = top["banks"]["cout"]["units"]
+    rows = [("cout", f"{cout} x {unit['w_um']:g} x {unit['l_um']:g} um",
+             f"{cout * hand.unit_cap(unit['w_um'], unit['l_um'], 'tt') * 1e12:.2f} pF",
+             f"{cout * hand.unit_cap(unit['w_um'], unit['l_um'], point.process) * 1e12:.2f} pF")]
+    out += _table(("capacitor", "size", "at mos_tt", "at mos_ss with cap_bcs"), rows)
+    out += ["", f"pump2 holds {topology.mos_count('pump2')} MOS.", ""]
+
     vout_row = spec.row("pump2", "vout")
     eff_row = spec.row("pump2", "efficiency")
     ripple_row = spec.row("pump2", "ripple")
-    vout, efficiency = hand.pump(low, stages, replace(point, vin=goal.vins[0]))
-    rows = [
-        (vout_row.name, f"at least {vout_row.low:g} V", f"{vout:.2f} V"),
-        (eff_row.name, f"at least {eff_row.low:g} %", f"{efficiency:.1f} %"),
-        (ripple_row.name, f"at most {ripple_row.high:g} mV", f"{low.ripple * 1e3:.0f} mV"),
-    ]
-    out += [f"{stages} stage(s) in series, by the plan's equations, without the select logic, clocks or SPDTs:", ""]
-    out += _table(("row", "limit", "hand figure"), rows)
+    out += ["The hand figures of each code follow the plan's equations: VOUT = (N + 1) VIN - I (N Rout + "
+            "R_bypass), with N the pumping stages and R_bypass the switches in the load's path, P_in = (N + 1) "
+            "VIN I + N (bottom-plate and switching loss of a stage) + P_ctl, and ripple = I / (2 f Cout). P_ctl "
+            "is the charge of the nets that switch every period in a settled code: clk and its inverse in "
+            "select, the clock input of both clkgens, every net of a running clkgen and the three write pulses "
+            "that select repeats. The schematic holds no bottom plates, so efficiency is also given without "
+            f"them. Rows: {vout_row.name} at least {vout_row.low:g} V and {eff_row.name} at least "
+            f"{eff_row.low:g} % in code 00, {ripple_row.name} at most {ripple_row.high:g} mV.", ""]
+    rows = []
+    for process in ("ss", "tt"):
+        corner = replace(point, vin=goal.vins[0], process=process)
+        for mode in hand.pump2_modes(data, corner):
+            rows.append((f"mos_{process}", mode.code, mode.stages, f"{mode.vout:.3f} V",
+                         f"{mode.ripple * 1e3:.0f} mV" if mode.stages else "none",
+                         f"{mode.p_control * 1e6:.1f} uW", f"{mode.p_in * 1e6:.1f} uW", f"{mode.eff:.1f} %",
+                         f"{mode.eff_schematic:.1f} %"))
+    out += _table(("corner", "code", "stages", "VOUT", "ripple", "P_ctl", "P_in", "efficiency",
+                   "efficiency without bottom plates"), rows)
     out += [""]
 
     # ngspice

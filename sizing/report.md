@@ -89,7 +89,7 @@ The SPDT is sized by fixed rules, one a device, checked by simulation at mos_tt,
 | mn_q | 1 | 0.6 | 1 | 3v3 | holds q low between pulses |
 | mp_qb | 2 | 0.5 | 1 | 3v3 | as mp_q, for cq's plate |
 | mn_qb | 1 | 0.6 | 1 | 3v3 | as mn_q |
-| mp_h | 0.3 | 20 | 1 | tub | weaker than the string at a span of about 5.5 V, so a growing span pulls h down |
+| mp_h | 0.3 | 4 | 1 | tub | weaker than the string at a span of about 5.5 V, so a growing span pulls h down, and strong enough that h follows V_H as a started stage pumps it up |
 | mp_x | 4 | 0.5 | 2 | tub | with mn_x, puts the trip of h about 1 V under V_H |
 | mn_h | 0.3 | 5 | 1 | tub | lets a kick on h stand long enough to turn mp_x off |
 | mn_x | 0.3 | 10 | 1 | tub | about 1/270 of mp_x in W/L |
@@ -149,15 +149,33 @@ select holds 333 MOS, sized by fixed rules, one a kind of gate (see the select d
 | keeper | 38 | 0.3 / 2 | 0.3 / 2, 1 finger(s) | long and narrow, so a transmission gate writes the latch at every corner |
 | rail | 2 | 2 / 0.6 | 4 / 0.5, 2 finger(s) | drives B_1, the lower rail of two SPDTs, in a few ns |
 
-## Pump
+## pump2
 
-2 stage(s) in series, by the plan's equations, without the select logic, clocks or SPDTs:
+pump2 adds two bypass switches and the output capacitor to its cells. Each bypass PMOS is the narrowest on the finger grid that meets its rule at mos_ss with the length floor, and the output capacitor is the fewest units that reach 50 pF at mos_tt. The sizing is the same whether `size` is asked for one stage or two (this report: 2).
 
-| row | limit | hand figure |
-|---|---|---|
-| vout | at least 8 V | 9.02 V |
-| efficiency | at least 50 % | 77.0 % |
-| ripple | at most 150 mV | 100 mV |
+| device | W (um) | L (um) | fingers | group | rule |
+|---|---|---|---|---|---|
+| mp_bypass1 | 55.5 | 0.5 | 19 | tub | on-resistance at mos_ss at most 6 % of one stage's Rout, gate under the 130 fF that the SPDT drives |
+| mp_bypass2 | 55.5 | 0.5 | 19 | tub | on-resistance at mos_ss at most 6 % of one stage's Rout, gate under the 130 fF that the SPDT drives |
+
+| capacitor | size | at mos_tt | at mos_ss with cap_bcs |
+|---|---|---|---|
+| cout | 83 x 20 x 20 um | 50.07 pF | 45.06 pF |
+
+pump2 holds 470 MOS.
+
+The hand figures of each code follow the plan's equations: VOUT = (N + 1) VIN - I (N Rout + R_bypass), with N the pumping stages and R_bypass the switches in the load's path, P_in = (N + 1) VIN I + N (bottom-plate and switching loss of a stage) + P_ctl, and ripple = I / (2 f Cout). P_ctl is the charge of the nets that switch every period in a settled code: clk and its inverse in select, the clock input of both clkgens, every net of a running clkgen and the three write pulses that select repeats. The schematic holds no bottom plates, so efficiency is also given without them. Rows: vout at least 8 V and efficiency at least 50 % in code 00, ripple at most 150 mV.
+
+| corner | code | stages | VOUT | ripple | P_ctl | P_in | efficiency | efficiency without bottom plates |
+|---|---|---|---|---|---|---|---|---|
+| mos_ss | 11 | 0 | 3.247 V | none | 51.5 uW | 711.5 uW | 91.3 % | 91.3 % |
+| mos_ss | 01 | 1 | 6.131 V | 111 mV | 62.1 uW | 1562.7 uW | 78.5 % | 84.3 % |
+| mos_ss | 10 | 1 | 6.131 V | 111 mV | 62.1 uW | 1562.7 uW | 78.5 % | 84.3 % |
+| mos_ss | 00 | 2 | 9.015 V | 111 mV | 72.8 uW | 2413.9 uW | 74.7 % | 82.1 % |
+| mos_tt | 11 | 0 | 3.259 V | none | 53.8 uW | 713.8 uW | 91.3 % | 91.3 % |
+| mos_tt | 01 | 1 | 6.202 V | 100 mV | 64.9 uW | 1580.3 uW | 78.5 % | 85.0 % |
+| mos_tt | 10 | 1 | 6.202 V | 100 mV | 64.9 uW | 1580.3 uW | 78.5 % | 85.0 % |
+| mos_tt | 00 | 2 | 9.146 V | 100 mV | 76.0 uW | 2446.7 uW | 74.8 % | 82.9 % |
 
 ## Against ngspice
 
