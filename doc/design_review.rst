@@ -555,10 +555,13 @@ wait register, which the settling runs (select datasheet, Waits) had already cha
        their node h 1 V under O1's peaks. VOUT stuck at 4.94 V. Power-up into 00 takes the same
        path.
      - high
-     - Open. Stage 2's rail now rises one period after C_1's set and its clock one period
-       later (C_1 itself waits two and a half periods of clock). The ripple comes from O1 having no capacitor in the reviewer's pump,
-       which pump2 has not fixed yet either, so the count is to be set on pump2.
-     - pump2:case:stage2_start in signoff/pending.
+     - Stage 2's rail rises one period after C_1's set and its clock one period later (C_1
+       itself waits two and a half periods of clock). On pump2's schematic, O1 carries 0.5 V
+       spikes at the clock edges and a power-up into 00 keeps C_1 and B_2 on V_H at the three
+       corners once mp_h is 0.3 / 4 um (P2-1), so no wait was added. The start from 11 with
+       the pump charged belongs to the select bench.
+     - make pump2 (steady bench at three corners); pump2:case:stage2_start in signoff/pending
+       until the select bench.
    * - R2
      - The domino reset B_2 and C_2 as B_1 fell, one period after C_1's reset, while O1 was still
        4.5 V and VOUT 9.0 V: switch 2 saw 7.49 V gate to source and C_2's span 7.49 V.
@@ -640,3 +643,53 @@ much metal would have passed every check in CI.
        cells are clean.
      - fault long_gate_wire in signoff/logic.toml (fails the step with Ant.b_Metal2);
        tests/test_antenna.py, with three real runs of the kit's deck on inv.
+
+Findings of pump2 on the schematic
+----------------------------------
+
+pump2 was first put together from the signed-off cells and run from power-up into code 00 at
+200 uA, at the three corners, with 8 us runs of the steady bench's circuit (exploratory decks
+outside the repository, 2026-12-22). These are the faults that the runs showed and the fixes
+that pump2 takes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P2-1
+     - select sets C_2 at a stalled span, and stage 2 then pumps VOUT, C_2's V_H, up by about
+       2.5 V at 2 to 12 V/us. Node h follows V_H only through mp_h (0.3 / 20 um), about 1 V/us,
+       so it fell 0.9 V behind, mp_x lifted x and C_2 fell to V_L. Switch 2 then dumped VOUT
+       into O1, which flipped C_1 as in DR7-3. VOUT ended at 5.82 V at mos_tt, 7.39 V at
+       mos_ss and 5.77 V at mos_ff.
+     - high
+     - mp_h is 0.3 / 4 um, five times stronger. Attempts, each run from power-up into 00 with
+       a 0.5 us VIN ramp: mp_h 0.3 / 10 um and a 20 x 20 um unit capacitor from vh to h each
+       held at mos_tt and mos_ss, and C_2 still fell at mos_ff; 0.3 / 4 um held at mos_tt and
+       mos_ss, and at mos_ff only C_1 and B_2 fell (P2-2); with a 2 us ramp 0.3 / 4 um holds at
+       the three corners; 0.3 / 1 um breaks the domino (domino_follow 999.75 ns at mos_ss). With
+       0.3 / 4 um the spdt's rows hold on the schematic and after extraction, domino_follow
+       rises from 36.75 to 44.75 ns at mos_ss against 50 ns, and vh_step_error now misses at
+       mos_ff alone.
+     - make pump2 (vout, o1 and the other rows at three corners); CI's steady bench at mos_tt;
+       the spdt sign-off.
+   * - P2-2
+     - With VIN ramped in 0.5 us, select starts stage 1 while VIN still rises and stage 2
+       about four periods later. At mos_ff O1 then stays near 4.5 V under stage 2's load, and
+       C_1's latch, written at a span near zero, sits at a span of 1.1 to 1.5 V where it has
+       too little gain to hold. C_1 and B_2 fall to V_L and VOUT ends at 7.45 V.
+     - high
+     - Open. The benches ramp VIN in 2 us. A fix needs stage 2 to wait until O1 has risen, a
+       count of periods that select does not hold, or a latch that holds at a small span.
+     - pump2:case:fast_ramp in signoff/pending; `manystage sim --bench steady --corners
+       mos_ff --at tramp=0.5u` shows it.
+
+The architecture's text differs from pump2 as built in three places: the SPDT's mp_h is 0.3 / 4
+um, not 0.3 / 20 (Cells); pump2's benches ramp VIN in 2 us; and the ripple of I / (2 f Cout)
+is a bound, about four times the simulated 24 mV, because each stage delivers charge through
+the whole of each half period (pump2 datasheet, Hand figures).

@@ -53,7 +53,7 @@ a limit of 18 that tests/test_spdt.py checks.
 | mn_reset | 4 / 0.6 | 2 | 3.3 V | q, reset, vss, vss | pulls q low on reset |
 | mp_q, mn_q | 2 / 0.5, 1 / 0.6 | 1 | 3.3 V | q, qb, vdd or vss | inverter qb to q, drives cp |
 | mp_qb, mn_qb | 2 / 0.5, 1 / 0.6 | 1 | 3.3 V | qb, q, vdd or vss | inverter q to qb, drives cq |
-| mp_h | 0.3 / 20 | 1 | tub | h, x, vh, vh | holds h on vh, weaker than the string above a 5.2 V span |
+| mp_h | 0.3 / 4 | 1 | tub | h, x, vh, vh | holds h on vh, weaker than the string above a 5.2 V span, and strong enough that h follows vh as a started stage pumps it up |
 | mp_x | 4 / 0.5 | 2 | tub | x, h, vh, vh | with mn_x, sets the trip of h about 1 V under vh |
 | mn_h | 0.3 / 5 | 1 | tub | h, x, vl, vl | holds h on vl, weak enough that a kick on h stands |
 | mn_x | 0.3 / 10 | 1 | tub | x, h, vl, vl | holds x on vl |
@@ -82,10 +82,10 @@ edge into 130 fF.
 | figure | mos_tt | mos_ss | mos_ff | simulated |
 |---|---|---|---|---|
 | kick on h | 3.102 V | 3.090 V | 3.111 V | 3.143 V at mos_ff, 0.157 V short of VDD against 0.189 V by hand |
-| kick on x | 3.075 V | 3.062 V | 3.085 V | 3.041 V at mos_ff, 0.259 V short of VDD against 0.215 V by hand |
+| kick on x | 3.165 V | 3.157 V | 3.172 V | 3.145 V at mos_ff, 0.155 V short of VDD against 0.128 V by hand |
 | trip of h at a 6.6 V span | 8.710 V | 8.620 V | 8.775 V | 8.922 V at mos_ff |
 | string current at a 3.3 V span | 8.8 nA | 1.7 nA | 48.1 nA | 49.5 nA at mos_ff |
-| domino follow time | 24.8 ns | 32.5 ns | 18.8 ns | 21.7 ns at mos_ff; 27.75, 36.25 and 21.25 ns on the domino bench (schematic) |
+| domino follow time | 26.4 ns | 35.8 ns | 19.5 ns | 22.7 ns at mos_ff; 29.75, 42.25 and 22.25 ns on the domino bench (schematic) |
 
 The simulated figures at mos_ff are printed by tests/test_spdt_hand.py, which runs a small deck
 of its own (tests/cases/spdt_hand.sp) and holds each hand figure within 30 % of it. The kicks are
@@ -156,48 +156,40 @@ but not judged there, because the grown rails put their whole 4.6 V span across 
 
 ## Results
 
-Schematic, from `manystage sim --bench rails,span,domino,collapse --corners
-mos_tt,mos_ss,mos_ff -j 8` and `manystage sim --bench vh_step --corners mos_tt,mos_ss,mos_ff -j
-3` on this sizing, run on 2026-12-22. Extracted with parasitics "rc", from `signoff run
-signoff/spdt.toml`, which ended SIGNOFF OPEN on this sizing and layout on 2026-12-22, with two
-listed misses: a planted fault (see Faults) and the vh_step row (see Known limits). CI repeats
-the sign-off and prints its table.
+Schematic, from `manystage sim --bench rails,span,domino,collapse,vh_step --corners
+mos_tt,mos_ss,mos_ff -j 3` on this sizing, run on 2026-12-22. Extracted with parasitics "rc",
+from `signoff run signoff/spdt.toml`, which ended SIGNOFF OPEN on this sizing and layout on
+2026-12-22, with two listed misses: a planted fault (see Faults) and the vh_step row at mos_ff
+(see Known limits). CI repeats the sign-off and prints its table.
 
 | figure | netlist | mos_tt | mos_ss | mos_ff |
 |---|---|---|---|---|
-| rails.err_max_v, vl 3.3 V | schematic | 6.1 uV | 7.5 uV | 5.3 uV |
-| rails.err_max_v, vl 3.3 V | extracted | 17.2 uV | 22.8 uV | 13.8 uV |
-| rails.err_max_v, vl 6.6 V | extracted | 17.2 uV | 22.2 uV | 13.8 uV |
-| rails.vterm_max_v, both rail pairs | schematic | 3.3015 V | 3.3017 V | 3.3014 V |
-| rails.vterm_max_v, both rail pairs | extracted | 3.3039 V | 3.3043 V | 3.3036 V |
-| span.err_max_v | schematic | 35.5 uV | 39.5 uV | 31.5 uV |
-| span.err_max_v | extracted | 22.1 uV | 26.9 uV | 18.4 uV |
-| collapse.err_max_v | schematic | 1.6 uV | 2.0 uV | 1.3 uV |
-| collapse.err_max_v | extracted | 3.0 uV | 3.8 uV | 2.4 uV |
-| collapse.vterm_max_v | extracted | 3.3021 V | 3.3024 V | 3.3018 V |
-| domino.follow_ns | schematic | 27.75 ns | 36.25 ns | 21.25 ns |
-| domino.follow_ns | extracted | 28.25 ns | 36.75 ns | 21.75 ns |
-| domino.string_start_na | schematic | 12.4 nA | 9.3 nA | 41.9 nA |
-| domino.string_start_na | extracted | 37.7 nA | 37.9 nA | 50.5 nA |
-| domino.string_end_na | extracted | 0.14 nA | 0.11 nA | 0.25 nA |
-| domino.start_err_v | extracted | 2.3 uV | 3.1 uV | 1.7 uV |
+| rails.err_max_v, every run | schematic | 4.7 uV | 5.6 uV | 4.1 uV |
+| rails.err_max_v, vl 3.3 and 6.6 V | extracted | 8.2 uV | 10.6 uV | 6.6 uV |
+| rails.vterm_max_v, both rail pairs | schematic | 3.3011 V | 3.3012 V | 3.3011 V |
+| rails.vterm_max_v, both rail pairs | extracted | 3.3032 V | 3.3036 V | 3.3029 V |
+| span.err_max_v | schematic | 32.9 uV | 35.8 uV | 30.0 uV |
+| span.err_max_v | extracted | 21.3 uV | 25.9 uV | 17.7 uV |
+| collapse.err_max_v | schematic | 1.1 uV | 1.3 uV | 0.9 uV |
+| collapse.err_max_v | extracted | 1.8 uV | 2.3 uV | 1.4 uV |
+| collapse.vterm_max_v | extracted | 3.3010 V | 3.3011 V | 3.3009 V |
+| domino.follow_ns | schematic | 29.75 ns | 42.25 ns | 22.25 ns |
+| domino.follow_ns | extracted | 31.75 ns | 44.75 ns | 23.75 ns |
+| domino.string_start_na | schematic | 8.2 nA | 2.8 nA | 48.7 nA |
+| domino.string_start_na | extracted | 10.2 nA | 6.6 nA | 50.1 nA |
+| domino.string_end_na | extracted | 0.14 nA | 0.10 nA | 0.25 nA |
+| domino.start_err_v | extracted | 4.6 nV | 17.1 nV | 16.3 nV |
 | domino.vterm_max_v | extracted | 6.6000 V | 6.6000 V | 6.6000 V |
-| vh_step.err_max_v | schematic | 4.600 V | 4.600 V | 4.600 V |
-| vh_step.err_max_v | extracted | 4.600 V | 4.600 V | 4.600 V |
-| vh_step.err_end_v | both | 4.600 V | 4.600 V | 4.600 V |
-| vh_step.vterm_max_v | schematic | 4.6006 V | 4.6008 V | 4.6006 V |
-| vh_step.vterm_max_v | extracted | 4.6009 V | 4.6011 V | 4.6008 V |
+| vh_step.err_max_v | schematic | 0.119 V | 0.020 V | 4.600 V |
+| vh_step.err_max_v | extracted | 0.097 V | 0.015 V | 4.600 V |
 
 The rail errors are those of a static CMOS output with no DC load, so every sample lands on its
 rail or misses it by the whole span. In the 30 mismatch samples of sign-off (mos_tt, both rail
-pairs, 60 runs) err_max_v lies between 16.4 and 18.1 uV (standard deviation 0.36 uV), and in
-the schematic runs of `manystage sim` (all three corners, 180 runs) between 4.9 and 7.8 uV: every
-sample lands on its rail. The extracted string figure before the fall is higher than the
-schematic one at mos_tt and mos_ss, because extraction adds the junctions of the wide diodes and
-their wiring to what the V_L source carries. It stays under 100 nA.
+pairs, 60 runs) err_max_v lies between 7.8 and 8.7 uV, and in the schematic runs of `manystage
+sim` (all three corners, 186 runs) between 3.5 and 5.6 uV: every sample lands on its rail.
 
-The set latch of the vh_step bench flips at every corner. Out leaves V_H (by more than 0.2 V)
-14 to 21 ns after vh starts to rise and reaches V_L 27 to 41 ns after it, on both netlists.
+At mos_tt and mos_ss the set latch of the vh_step bench stands the 1.3 V rise, and out lags the
+edge of vh by at most 0.12 V. At mos_ff it flips and ends on V_L.
 
 The exploratory runs of the design reviews (DR4-2, DR5-1) add what the benches do not hold: out
 follows V_L for falls from 5 ns to 3 us, holds when both rails fall together, and holds under
@@ -227,17 +219,17 @@ ten dummies and one tub, and no violation.
 At mos_ff and 85 C, outside the CI corners, a write at a 1.4 V span followed by a regrowth to a
 3.9 V span ends on V_L, and the string passes 115 nA at a 3.3 V span (DR5-3). At mos_ss and 0 C
 the string trips only above a 5.8 to 6.0 V span (DR5-4). The crossings of the specification
-(fast and hot at VIN 3.0 V, slow and cold) were run once in the review and pass; they are part of
-the corner crossings that stay open (manystage:crossings). A change of the 3.3 V latch into the
+(fast and hot at VIN 3.0 V, slow and cold) were run once in the review and pass. These runs were
+made with mp_h at 0.3 / 20 um, and the crossings stay open (manystage:crossings). A change of the 3.3 V latch into the
 state that the HV latch already holds kicks a node past its rail for a few ns (DR5-2), which
 select avoids by the order of DR5-1.
 
-A set latch does not stand a fast rise of V_H under a held V_L, so the vh_step row misses and is
-listed in signoff/pending (DR7-3). Node h is held by cp on the static q and follows V_H only
-through mp_h. A fast rise therefore puts h past the trip, mp_x pulls x up and out falls to V_L.
-Exploratory runs on the extracted netlist with other edges found that a rise in 5 ns stands up
-to 0.8 V at every corner, and a 1.3 V rise stands only if it takes at least 300 ns at mos_ss,
-400 ns at mos_tt and 600 ns at mos_ff. Independently of speed, a span above 4.7 to 4.8 V at
-mos_ff (5.2 to 5.3 V at mos_tt) trips the string, as in the domino. select therefore writes C_1
-again at 00 to 01, once C_2 has been reset beneath it (select datasheet, Rules), so a latch that
-flips is set afresh.
+A set latch does not stand a fast rise of V_H under a held V_L at mos_ff, so the vh_step row
+misses there and is listed in signoff/pending (DR7-3). Node h is held by cp on the static q and
+follows V_H only through mp_h. A fast rise puts h past the trip, mp_x pulls x up and out falls to
+V_L. mp_h was 0.3 / 20 um until pump2 was run, and then flipped at every corner. At 0.3 / 4 um it
+lets h follow the rise of VOUT after C_2 is set in pump2 (design review, P2-1), and the string
+still trips the latch in the domino within 50 ns. With the first mp_h, a span above 4.7 to 4.8
+V at mos_ff (5.2 to 5.3 V at mos_tt) tripped the string, as in the domino; that exploratory run
+was not repeated with 0.3 / 4 um. select writes C_1 again at 00 to 01, once C_2 has been reset
+beneath it (select datasheet, Rules), so a latch that flips is set afresh.

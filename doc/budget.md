@@ -185,6 +185,26 @@ capacitors, and its power_on deck ran 69 s for 0.2 us alone on the machine (345 
 us, against 12.8 s on the "c" netlist and 12.3 s on the schematic, with the same number of time
 points), so select signs off on "c" in CI (manystage:select_rc in signoff/pending).
 
+## pump2 on the schematic
+
+pump2 holds 470 MOS on its schematic: 44 in the two stages, 2 bypass switches, 51 in the three
+SPDTs, 40 in the two clkgens and 333 in select. Each of its benches simulates 5.505 us (a 2 us
+ramp of VIN, 100 settle periods from the first clock edge and a window of 10 periods) with a
+0.5 ns maximum step, and stores the window alone.
+
+| run | corner | simulated us | seconds | seconds per simulated us | seconds per MOS and simulated us | peak memory |
+|---|---|---|---|---|---|---|
+| 10 us power-up run of the steady circuit, alone | mos_tt | 10 | 326 | 32.6 | 0.069 | 53 MB |
+| the same | mos_ss | 10 | 336 | 33.6 | 0.071 | 54 MB |
+| the same | mos_ff | 10 | 349 | 34.9 | 0.074 | 54 MB |
+| steady, ripple, efficiency, six at a time (`make pump2`) | all three | 5.505 each | 158 to 176 each | 29 to 32 | 0.061 to 0.068 | 104 MB for the call |
+
+The 10 us runs were made on 2026-12-22 with manystage.sim.ngspice on one thread each, three at a
+time on the 8-core machine, under `/usr/bin/time`. `make pump2` (nine runs) took 352 s of wall
+time and 1,536 CPU seconds on the same day. pump2 runs at about 0.07 s per MOS and simulated us,
+somewhat above the 0.055 s of doubler_stage's "c" netlist, and CI's one steady run at mos_tt
+costs about 3 CPU minutes.
+
 ## antenna step
 
 `make antenna` runs the kit's antenna deck through the kit's runner on the twelve drawn cells, one
@@ -204,37 +224,33 @@ manystage.cli size`), and `size --compare` adds one schematic stage run at mos_s
 
 ## pump2 estimate
 
-The estimate counts every run that CI will make once pump2 is built, at the rates measured on
-doubler_stage above: 0.055 s per MOS and simulated us on a "c" netlist and 0.085 s on an "rc"
-netlist. pump2 is taken at its budget of 250 MOS on the merged netlist (13.8 s per simulated us)
-and at about 450 MOS on Magic's netlist for the faults drawn in the layout alone (24.8 s per
-simulated us). The counts of runs and simulated time are those of the project architecture,
-section CI and budgets.
+The estimate counts every run that CI will make once pump2 is built. pump2's rows take the rate
+measured on its schematic above, 33 s per simulated us at 470 MOS, for the merged netlist as
+well, and the faults drawn in the layout alone take it scaled to about 683 MOS on Magic's
+netlist (48 s per simulated us). The runs and simulated times are those of the project
+architecture, section CI and budgets, with every pump2 bench 2 us longer for the ramp of VIN.
 
 | part | simulated us per run | runs | CPU minutes |
 |---|---|---|---|
-| pump2 steady, ripple, efficiency | 6 | 9 | 23.3 |
-| pump2 select | 45 | 3 | 58.1 |
-| pump2 overstress (11, 01, 00, 10, 11, 10 at 200 and 0 uA) | 40 | 3 | 51.7 |
-| nmos_min_width and short_diodes on vout (steady, merged) | 6 | 6 | 15.4 |
-| half_output_bank and half_pump_bank (ripple bench, Magic's netlist) | 6 | 6 | 22.5 |
-| overstress faults on their short rows (merged) | 9 to 13 | 9 | 42.7 |
+| pump2 steady, ripple, efficiency (measured on the schematic) | 5.5 | 9 | 25.6 |
+| pump2 select | 47 | 3 | 77.6 |
+| pump2 overstress (11, 01, 00, 10, 11, 10 at 200 and 0 uA) | 42 | 3 | 69.3 |
+| nmos_min_width and short_diodes on vout (steady, merged) | 5.5 | 6 | 18.2 |
+| half_output_bank and half_pump_bank (ripple bench, Magic's netlist) | 5.5 | 6 | 26.4 |
+| overstress faults on their short rows (merged) | 11 to 15 | 9 | 64.4 |
 | doubler_stage ("rc", measured) | 6 | 6 | 3.8 |
 | spdt ("rc", measured, with its faults and the vh_step bench) | 1 to 3.5 | 87 | 4.8 |
 | clkgen and the logic cells ("rc", measured) | 0.5 to 6 | 36 | 16.5 |
 | select ("c", measured, with its fault) | 3.4 to 7.8 | 18 | 37 |
-| fit check, four pump2 points on the schematic | 5 | 4 | 8.6 |
-| total | | about 190 | 284 |
+| fit check, four pump2 points on the schematic | 5.5 | 4 | 12.1 |
+| total | | about 190 | 356 |
 
-pump2 now holds 470 MOS on its merged netlist (137 in the stages, switches, SPDTs and clkgens,
-and 333 in select), so every pump2 row is scaled by 470 / 250 from the rates above, and the
-layout-only faults on Magic's netlist by 683 / 450. The select row is measured (section select).
-284 CPU minutes are about 40 minutes of wall time on 8 cores and about 2.5 hours on 2 cores, so
-CI cannot fit 60 minutes on a 2-core machine with pump2 as the architecture plans it, and
+356 CPU minutes are about 45 minutes of wall time on 8 cores and about 3 hours on 2 cores, so CI
+cannot fit 60 minutes on a 2-core machine with pump2 as the architecture plans it, and
 manystage:budget:ci_2core stays in signoff/pending. The levers, in this order, are fewer devices
-in select (a dynamic register would save 4 MOS each, at the cost of its state when clk stops),
-settle phases set by count from one measurement outside CI, windows of 10 clock periods, and
-fewer corners for the pump2 rows that do not depend on them.
+in select (333 of pump2's 470 MOS; a dynamic register would save 4 MOS each, at the cost of its
+state when clk stops), a shorter settle once the stage start is faster, windows of 10 clock
+periods, and fewer corners for the pump2 rows that do not depend on them.
 
-This estimate is open as manystage:budget:pump2 in signoff/pending until the pump2 runs are
-measured.
+This estimate is open as manystage:budget:pump2 in signoff/pending until pump2's sign-off runs
+are measured.
