@@ -9,18 +9,20 @@ each with a PMOS bypass switch driven by an HV-SPDT level shifter, so that the o
 This release holds these cells from sizing to a signed-off layout: the doubler stage
 (doubler_stage), the HV-SPDT (spdt), the 3.3 V logic cells (inv, nand2, nor2, invg, nor2g,
 delay, schmitt and dffr), the gated four-phase clock generator (clkgen) and the stage-selection
-logic with its power-on reset (select). Their datasheets are in datasheets/, the logic cells
-sharing one. Everything else that the specification names stands
-in signoff/pending with its reason.
+logic with its power-on reset (select). pump2 itself is built as a schematic, with its steady,
+ripple and efficiency benches, and waits for its layout. The datasheets are in datasheets/, the
+logic cells sharing one. Everything else that the specification names stands in signoff/pending
+with its reason.
 
 ## Set-up
 
 On a fresh machine two commands do all the set-up and the work:
 
-    make run     # venv and package, sizing, netlists, layout and sign-off of every built cell
+    make run     # venv and package, sizing, netlists, layout and sign-off of every drawn cell,
+                 # and pump2's benches on its schematic at the three corners (make pump2)
     make test    # the tests, the freshness check of the sizing and netlists, the stage bench
-                 # through manystage sim, the rings and antenna checks, sign-off of every built
-                 # cell, and the pending list
+                 # and pump2's steady bench at mos_tt through manystage sim, the rings and
+                 # antenna checks, sign-off of every drawn cell, and the pending list
 
 Both create a virtual environment in .venv and install the package into it with
 `pip install -e '.[test]'`. PDK_ROOT must point at a folder that holds the ihp-sg13g2 kit
@@ -56,6 +58,8 @@ signed off.
                                        # the logic cells' benches
     manystage sim --bench sequence,power_on --corners mos_tt,mos_ss,mos_ff
                                        # select's benches
+    manystage sim --bench steady,ripple,efficiency --corners mos_tt,mos_ss,mos_ff
+                                       # pump2's benches, on its schematic until it is drawn
     manystage layout doubler_stage     # build/gds/doubler_stage.gds and a PNG picture
     manystage layout clkgen            # likewise for spdt, clkgen, select and every logic cell
     manystage signoff spdt             # signoff run signoff/spdt.toml, unchanged
@@ -66,8 +70,9 @@ signoff/doubler_stage.toml, each held with a margin, for the least area of plate
 The SPDT's devices come from fixed rules (manystage/size/spdt.py), and
 `python3 -m manystage.model.spdt` prints its hand figures. The logic cells, clkgen and select take
 fixed sizes as well (manystage/size/logic.py), and `python3 -m manystage.model.clkgen` prints the
-hand count of clkgen's delay chain.
-It runs in well under a minute, and the same input gives the same bytes. `size --compare` also
+hand count of clkgen's delay chain. pump2's bypass switches and output capacitor follow from the
+stage's hand figures (manystage/size/pump.py), and sizing/report.md gives pump2's hand output,
+ripple and efficiency in every code. It runs in well under a minute, and the same input gives the same bytes. `size --compare` also
 runs the stage bench once at mos_ss on the schematic and records the figures beside the hand
 figures in sizing/report.md. `--stages 3` is refused, because the third stage is a later
 release.
@@ -75,13 +80,16 @@ release.
 `sim` makes one `signoff sim` call for each cell, on the schematics unless `--extracted` is
 given, so the models, corners and seeds are exactly those of sign-off. It prints a line as each
 run ends and then a table of every figure that a row of the configuration reads. A row that
-misses gives exit status 1 with its figures. `sim` never signs anything off.
+misses gives exit status 1 with its figures. `sim` never signs anything off. A bench that a row
+reads but no configuration holds yet, such as pump2's select bench, gives one line that names
+its rows in signoff/pending.
 
 `--kit` names the kit under PDK_ROOT (default ihp-sg13g2). Bad input (an unknown cell, bench or
 corner, a value that does not parse such as `--iload 200x`, a zero or negative current or
 frequency, a sizing file that lacks a device or a field, a length below its rated floor, a
 missing kit or PDK_ROOT, or a sign-off call that leaves no figure) gives one line on stderr and
-exit status 2, and no file is half written. `fit` is not built yet.
+exit status 2, and no file is half written. `fit` is not built yet, and `layout pump2` is refused
+until pump2 is drawn.
 
 ## Data flow
 
