@@ -2,7 +2,7 @@
 
 import math
 
-from manystage import topology
+from manystage import kit, topology
 from manystage.errors import InputError
 from manystage.model import devices, hand
 from manystage.size import optimise
@@ -18,7 +18,7 @@ COUT_F = 50e-12
 
 def bypass(sizing, point):
     """The bypass PMOS: the narrowest on the finger grid whose on-resistance meets its share."""
-    model, length = topology.PMOS, optimise.kit.LENGTH_FLOOR_UM[topology.PMOS]
+    model, length = topology.PMOS, kit.LENGTH_FLOOR_UM[topology.PMOS]
     share = BYPASS_SHARE * hand.stage(sizing, point).r_out
     width = optimise._smallest(model, lambda w: devices.ron(model, w, length, point.process) <= share)
     gate = devices.gate_cap(model, width, length, point.process)
