@@ -59,7 +59,8 @@ Findings of the first review
      - medium
      - A skewed latch: mp_x (4/0.5) against mn_x (0.3/10) puts the trip of h about 1 V under
        V_H, and the weak mp_h (0.3/20) loses to the string (five 6/0.6 diodes) once the span
-       passes about 5.2 V (mos_tt), whatever the rate of the fall (DR4-2).
+       passes about 5.2 V (mos_tt), whatever the rate of the fall (DR4-2). mp_h is 0.3/4 since
+       P2-1, and the domino rows still hold at the three corners.
      - The spdt domino bench, spdt sign-off: domino_follow (at most 50 ns), domino_string_start
        and domino_string_end (at most 100 nA), domino_start and domino_vterm.
    * - DR-7

@@ -193,8 +193,8 @@ write in its high half, and judge each rule period by period.
 ## Results
 
 Extracted with parasitics "c", from `signoff run signoff/select.toml`, which ended SIGNOFF PASS
-on 2026-12-22 on this sizing and layout, with its planted fault caught. CI repeats this run and
-prints its table.
+on 2026-12-22 on this sizing and layout, with its planted fault caught, after the SPDT's mp_h
+became 0.3 / 4 um (pump2 datasheet, Known limits). CI repeats this run and prints its table.
 
 | figure | mos_tt | mos_ss | mos_ff |
 |---|---|---|---|
@@ -203,11 +203,11 @@ prints its table.
 | B_n lowered after C_n's reset (periods) | 2 | 2 | 2 |
 | domino: B_2 written back after B_1 falls (periods) | 1 | 1 | 1 |
 | longest change (periods, 10 to 00) | 12 | 12 | 12 |
-| narrowest write pulse (ns) | 24.91 | 24.94 | 24.90 |
+| narrowest write pulse (ns) | 24.90 | 24.92 | 24.90 |
 | set and reset both high (ns) | 0 | 0 | 0 |
 | runts of the two clkgens | 0 | 0 | 0 |
 | largest en delay after a fall of clk (ns) | 1.92 | 2.52 | 2.18 |
-| SPDT output off its commanded rail (mV) | 9.7 | 10.8 | 9.6 |
+| SPDT output off its commanded rail (mV) | 4.4 | 4.9 | 3.6 |
 | power_on: rule violations, each of the four codes | 0 | 0 | 0 |
 | power_on: forced registers lost | 0 | 0 | 0 |
 | detector release (V) | 2.23 | 2.46 | 2.00 |
