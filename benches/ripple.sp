@@ -9,7 +9,7 @@ pump2 ripple bench
 .param iload=200e-6
 .param d1=0
 .param d2=0
-.param tramp=2u
+.param tramp=0.5u
 .param settle=100
 .param window=10
 .param tmax=0.5n

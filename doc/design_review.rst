@@ -556,13 +556,11 @@ wait register, which the settling runs (select datasheet, Waits) had already cha
        their node h 1 V under O1's peaks. VOUT stuck at 4.94 V. Power-up into 00 takes the same
        path.
      - high
-     - Stage 2's rail rises one period after C_1's set and its clock one period later (C_1
-       itself waits two and a half periods of clock). On pump2's schematic, O1 carries 0.5 V
-       spikes at the clock edges and a power-up into 00 keeps C_1 and B_2 on V_H at the three
-       corners once mp_h is 0.3 / 4 um (P2-1), so no wait was added. The start from 11 with
-       the pump charged belongs to the select bench.
-     - make pump2 (steady bench at three corners); pump2:case:stage2_start in signoff/pending
-       until the select bench.
+     - Open. Stage 2's rail rises one period after C_1's set and its clock one period later
+       (C_1 itself waits two and a half periods of clock). On pump2's schematic O1 ripples
+       1.2 V peak to peak at the clock edges, and a power-up into 00 keeps C_1 and B_2 on V_H
+       at mos_tt and mos_ss once mp_h is 0.3 / 4 um (P2-1), but not at mos_ff (P2R-1).
+     - make pump2; pump2:case:stage2_start and pump2:case:power_up in signoff/pending.
    * - R2
      - The domino reset B_2 and C_2 as B_1 fell, one period after C_1's reset, while O1 was still
        4.5 V and VOUT 9.0 V: switch 2 saw 7.49 V gate to source and C_2's span 7.49 V.
@@ -672,25 +670,61 @@ that pump2 takes.
      - mp_h is 0.3 / 4 um, five times stronger. Attempts, each run from power-up into 00 with
        a 0.5 us VIN ramp: mp_h 0.3 / 10 um and a 20 x 20 um unit capacitor from vh to h each
        held at mos_tt and mos_ss, and C_2 still fell at mos_ff; 0.3 / 4 um held at mos_tt and
-       mos_ss, and at mos_ff only C_1 and B_2 fell (P2-2); with a 2 us ramp 0.3 / 4 um holds at
-       the three corners; 0.3 / 1 um breaks the domino (domino_follow 999.75 ns at mos_ss). With
+       mos_ss, and at mos_ff only C_1 and B_2 fell (P2R-1); 0.3 / 1 um breaks the domino (domino_follow 999.75 ns at mos_ss). With
        0.3 / 4 um the spdt's rows hold on the schematic and after extraction, domino_follow
        rises from 36.75 to 44.75 ns at mos_ss against 50 ns, and vh_step_error now misses at
        mos_ff alone.
      - make pump2 (vout, o1 and the other rows at three corners); CI's steady bench at mos_tt;
        the spdt sign-off.
-   * - P2-2
-     - With VIN ramped in 0.5 us, select starts stage 1 while VIN still rises and stage 2
-       about four periods later. At mos_ff O1 then stays near 4.5 V under stage 2's load, and
-       C_1's latch, written at a span near zero, sits at a span of 1.1 to 1.5 V where it has
-       too little gain to hold. C_1 and B_2 fall to V_L and VOUT ends at 7.45 V.
-     - high
-     - Open. The benches ramp VIN in 2 us. A fix needs stage 2 to wait until O1 has risen, a
-       count of periods that select does not hold, or a latch that holds at a small span.
-     - pump2:case:fast_ramp in signoff/pending; `manystage sim --bench steady --corners
-       mos_ff --at tramp=0.5u` shows it.
 
-The architecture's text differs from pump2 as built in three places: the SPDT's mp_h is 0.3 / 4
-um, not 0.3 / 20 (Cells); pump2's benches ramp VIN in 2 us; and the ripple of I / (2 f Cout)
-is a bound, about four times the simulated 24 mV, because each stage delivers charge through
+The change of mp_h was read by one fresh reviewer, who had no part in it, together with a first
+proposal to ramp VIN in 2 us in pump2's benches, under which pump2 had reached its rows at all
+three corners. The reviewer checked cases by simulation on the schematic and, for the SPDT, on
+its extracted netlist, over 0 to 85 C and VIN 3.0 to 3.6 V (exploratory decks outside the
+repository). The 2 us ramp was dropped: pump2's benches keep the 0.5 us ramp they were written
+with, and the rows that miss at mos_ff stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P2R-1
+     - Power-up into 00 still fails at mos_ff. With the 0.5 us ramp C_1 leaves V_H after VIN
+       has settled, at a 2.4 V span with h 0.7 V under O1, which ripples 1.2 V peak to peak at
+       edges near 5000 V/us, and VOUT ends at 7.447 V. At mos_ff and 27 C ramps of 1, 1.75, 2
+       and 3 us reach 9.23 V and 1.5 us fails, so 2 us was no margin. With a 2 us ramp at 85 C
+       VOUT ends at 4.85 V (mos_ff), 4.45 V (mos_ff, VIN 3.0 V) and 6.68 V (mos_tt, VIN 3.0 V),
+       with C_2's h 0.93 to 0.96 V under VOUT as it rises at 7 V/us. An SPDT set at a 1.2 V span
+       holds a 2.1 V rise of V_H only if it takes 0.5 us or more (1 us at mos_ff and 85 C).
+     - high
+     - Open. Not simulated yet: a capacitor from vh to h sized against the write kick at a
+       1.0 V span, a capacitor on O1 (R1), or a wait of select until O1 has risen.
+     - pump2:case:power_up, and the rows vout, efficiency and o1 at mos_ff, in
+       signoff/pending.
+   * - P2R-2
+     - The stronger mp_h moves the span at which the string trips the latch up by 0.5 to
+       0.6 V (6.33 V at mos_ss, 5.87 V at mos_tt, 5.37 V at mos_ff, 27 C). At VIN 3.0 V, whose
+       domino span is 6.0 V, the latch no longer trips at mos_ss and 0 or 27 C (the string
+       then draws about 7 uA), and the follow takes 52.75 to 58.75 ns at mos_tt against 50 ns.
+       In pump2's own domino select resets C_2 at a span of at most 4.1 V, so the string does
+       not act there.
+     - medium
+     - None yet. The figures are in the spdt datasheet, Known limits.
+     - manystage:crossings in signoff/pending.
+   * - P2R-3
+     - A latch set before its span collapses regrew on V_H at a 1.0 V span in 3 of 54 runs
+       (VIN 3.6 V, 0 and 27 C), where the old mp_h always regrew on V_L.
+     - low
+     - None in the cell. select holds C_n reset through every collapse (DR5-1), and latches
+       held reset regrew on V_L in all 108 runs of the review.
+     - sequence_set_wait and the sequence rules of select; the spdt datasheet, Known limits.
+
+The architecture's text differs from pump2 as built in two places: the SPDT's mp_h is 0.3 / 4
+um, not 0.3 / 20, and the string trips above a span of 5.4 to 6.3 V, not about 5.2 V (Cells);
+and the ripple of I / (2 f Cout) is a bound, about four times the simulated 23 mV, because each stage delivers charge through
 the whole of each half period (pump2 datasheet, Hand figures).

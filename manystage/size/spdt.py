@@ -10,7 +10,7 @@ DEVICES = {
     "mn_q": (1.0, 0.6, 1, "3v3", "holds q low between pulses"),
     "mp_qb": (2.0, 0.5, 1, "3v3", "as mp_q, for cq's plate"),
     "mn_qb": (1.0, 0.6, 1, "3v3", "as mn_q"),
-    "mp_h": (0.3, 4.0, 1, "tub", "weaker than the string at a span of about 5.5 V, so a growing span pulls h down, and strong enough that h follows V_H as a started stage pumps it up"),
+    "mp_h": (0.3, 4.0, 1, "tub", "weaker than the string above a span of 5.4 to 6.3 V (mos_ff to mos_ss), so a growing span pulls h down, and strong enough that h follows V_H as a started stage pumps it up"),
     "mp_x": (4.0, 0.5, 2, "tub", "with mn_x, puts the trip of h about 1 V under V_H"),
     "mn_h": (0.3, 5.0, 1, "tub", "lets a kick on h stand long enough to turn mp_x off"),
     "mn_x": (0.3, 10.0, 1, "tub", "about 1/270 of mp_x in W/L"),

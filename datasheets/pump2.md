@@ -86,15 +86,15 @@ the simulated ripple is about a quarter of that bound. tests/test_pump2.py holds
 ## Benches
 
 Every bench starts from the power-up fixture benches/pump2_power_up.inc. VIN rises from 0 V in
-2 us with D1 and D2 at the bench's code, the clock runs from the start, and the 200 uA load
+0.5 us (the ramp of select's sequence bench) with D1 and D2 at the bench's code, the clock runs from the start, and the 200 uA load
 switches on as VIN reaches 3.3 V. select's power-on reset runs, then select enables stage 1 and
 stage 2 in turn. No .ic is placed on any net. The decks save only the nets that their figures
 read and store only the measured window, and run with a 0.5 ns maximum step.
 
 The window starts 100 clock periods (5 us) after the first clock edge and lasts 10 periods. The
 count comes from one 10 us run of the steady deck's circuit at each corner (2026-12-22): the
-mean of VOUT over each period stays within 1 mV of its final value from period 83 at mos_ss, 81
-at mos_tt and 79 at mos_ff.
+mean of VOUT over each period stays within 1 mV of its final value from period 66 at mos_ss, 62
+at mos_tt and 32 at mos_ff, where the pump has failed (see Known limits).
 
 | bench | deck | code, load | figures |
 |---|---|---|---|
@@ -123,41 +123,45 @@ yet and stand in signoff/pending.
 ## Results
 
 Schematic, from `manystage sim --bench steady,ripple,efficiency --corners
-mos_tt,mos_ss,mos_ff -j 6` (`make pump2`) on this sizing, run on 2026-12-22.
+mos_tt,mos_ss,mos_ff -j 5` (`make pump2`) on this sizing, run on 2026-12-22.
 
 | figure | mos_tt | mos_ss | mos_ff |
 |---|---|---|---|
-| steady.vout_v | 9.140 V | 9.003 V | 9.231 V |
-| steady.o1_v | 6.211 V | 6.140 V | 6.257 V |
-| ripple.ripple_mv | 23.8 mV | 23.5 mV | 23.3 mV |
-| ripple.branch_imbalance_mv | 2.32 mV | 2.90 mV | 2.57 mV |
-| efficiency.eff_pct | 76.45 % | 76.28 % | 76.04 % |
-| efficiency.pin_mw | 2.391 mW | 2.360 mW | 2.428 mW |
-| efficiency.pout_mw | 1.828 mW | 1.801 mW | 1.846 mW |
-| efficiency.pclk_uw | 2.40 uW | 2.28 uW | 2.33 uW |
+| steady.vout_v | 9.140 V | 9.003 V | 7.447 V, missed |
+| steady.o1_v | 6.211 V | 6.141 V | 4.537 V, missed |
+| ripple.ripple_mv | 22.8 mV | 23.8 mV | 20.5 mV |
+| ripple.branch_imbalance_mv | 2.28 mV | 2.77 mV | 2.36 mV |
+| efficiency.eff_pct | 76.47 % | 76.35 % | 27.71 %, missed |
+| efficiency.pin_mw | 2.391 mW | 2.358 mW | 5.376 mW |
+| efficiency.pout_mw | 1.828 mW | 1.801 mW | 1.489 mW |
+| efficiency.pclk_uw | 2.54 uW | 2.36 uW | 2.31 uW |
 
-Every row is met on the schematic at the three corners. CI runs the steady bench at mos_tt on
-the schematic in `make test`.
+At mos_tt and mos_ss every row is met. At mos_ff C_1 and B_2 fall to V_L during the power-up,
+bypass switch 1 shorts stage 1, and vout, o1 and efficiency miss (see Known limits). CI runs the
+steady bench at mos_tt on the schematic in `make test`.
 
 ## Margins for the layout
 
 Extraction moved doubler_stage at mos_tt from 84.6 % to 70.0 % at vin 3.3 V and from 89.4 % to
 78.1 % at 6.6 V, which is about 0.29 mW more input power for each stage, and its drop by 0.05
-to 0.06 V (doubler_stage datasheet, Results). Added to pump2's schematic figures, that gives
-about 9.04 V and 61 % at mos_tt and 8.89 V and 60 % at mos_ss, against rows of 8.0 V and 50 %.
-The ripple keeps 126 mV of its 150 mV, and the branch imbalance 7 mV of its 10 mV. The wiring
-between the cells and the output capacitor's own bottom plate are not in that estimate.
+to 0.06 V (doubler_stage datasheet, Results). Added to pump2's schematic figures at mos_tt and
+mos_ss, that gives about 9.04 V and 61 % at mos_tt and 8.89 V and 60 % at mos_ss, against rows
+of 8.0 V and 50 %. The ripple keeps about 126 mV of its 150 mV, and the branch imbalance 7 mV of
+its 10 mV. The wiring between the cells and the output capacitor's own bottom plate are not in
+that estimate, and mos_ff has no margin until the power-up holds.
 
 ## Known limits
 
-pump2 writes C_2 at a stalled span and then pumps VOUT up by about 2.5 V under the set latch.
-With the SPDT's mp_h at its first size (0.3 / 20 um), node h could not follow and C_2, then
-C_1, fell to V_L at every corner, so VOUT ended at 5.8 to 7.4 V. mp_h is now 0.3 / 4 um (design
-review, Findings of pump2 on the schematic).
+pump2 writes C_2 at a stalled span and then pumps VOUT up by about 2.5 V under the set latch,
+and stage 1 does the same to O1 under C_1 and B_2. Node h of a set SPDT follows its V_H only
+through mp_h. With mp_h at its first size (0.3 / 20 um) C_2, then C_1, fell to V_L at every
+corner and VOUT ended at 5.8 to 7.4 V. mp_h is now 0.3 / 4 um, which holds at mos_tt and mos_ss
+(design review, P2-1).
 
-With VIN ramped in 0.5 us instead of 2 us, pump2 still fails at mos_ff: select starts stage 1
-while VIN is still rising and stage 2 about four periods later, O1 stays near 4.5 V under the
-load of stage 2, and C_1 and B_2 fall to V_L at a span of 1.1 to 1.5 V, where their latch has too
-little gain to hold. VOUT then ends at 7.447 V and O1 at 4.537 V, while mos_tt and mos_ss reach
-9.140 and 9.003 V (`manystage sim --bench steady --corners mos_tt,mos_ss,mos_ff --at tramp=0.5u`,
-2026-12-22). The case stands in signoff/pending as pump2:case:fast_ramp.
+At mos_ff the power-up into 00 still fails. C_1 leaves V_H after VIN has settled, at a span of
+about 2.4 V, with h 0.7 V under O1's mean while O1 carries 1.2 V peak to peak of ripple at the
+clock edges. The runs of the review of the mp_h change (design review, P2R-1) found the fault
+depends on the ramp of VIN and on temperature: at mos_ff and 27 C ramps of 1, 1.75, 2 and 3 us
+reached 9.23 V and a 1.5 us ramp failed at 7.45 V, and with a 2 us ramp at 85 C VOUT ended at
+4.85 V (mos_ff), 4.45 V (mos_ff, VIN 3.0 V) and 6.68 V (mos_tt, VIN 3.0 V). The case stands in
+signoff/pending as pump2:case:power_up, with the rows that miss at mos_ff.

@@ -53,7 +53,7 @@ a limit of 18 that tests/test_spdt.py checks.
 | mn_reset | 4 / 0.6 | 2 | 3.3 V | q, reset, vss, vss | pulls q low on reset |
 | mp_q, mn_q | 2 / 0.5, 1 / 0.6 | 1 | 3.3 V | q, qb, vdd or vss | inverter qb to q, drives cp |
 | mp_qb, mn_qb | 2 / 0.5, 1 / 0.6 | 1 | 3.3 V | qb, q, vdd or vss | inverter q to qb, drives cq |
-| mp_h | 0.3 / 4 | 1 | tub | h, x, vh, vh | holds h on vh, weaker than the string above a 5.2 V span, and strong enough that h follows vh as a started stage pumps it up |
+| mp_h | 0.3 / 4 | 1 | tub | h, x, vh, vh | holds h on vh, weaker than the string above a span of 5.4 to 6.3 V, and strong enough that h follows vh as a started stage pumps it up |
 | mp_x | 4 / 0.5 | 2 | tub | x, h, vh, vh | with mn_x, sets the trip of h about 1 V under vh |
 | mn_h | 0.3 / 5 | 1 | tub | h, x, vl, vl | holds h on vl, weak enough that a kick on h stands |
 | mn_x | 0.3 / 10 | 1 | tub | x, h, vl, vl | holds x on vl |
@@ -233,3 +233,22 @@ still trips the latch in the domino within 50 ns. With the first mp_h, a span ab
 V at mos_ff (5.2 to 5.3 V at mos_tt) tripped the string, as in the domino; that exploratory run
 was not repeated with 0.3 / 4 um. select writes C_1 again at 00 to 01, once C_2 has been reset
 beneath it (select datasheet, Rules), so a latch that flips is set afresh.
+
+The stronger mp_h moves the span at which the string trips the latch. In the review of that
+change (design review, P2R-2), with V_L falling slowly on the schematic:
+
+| corner | mp_h 0.3 / 20 um | mp_h 0.3 / 4 um |
+|---|---|---|
+| mos_ss, 0 C | 5.94 V | 6.44 V |
+| mos_ss, 27 C | 5.80 V | 6.33 V |
+| mos_ss, 85 C | 5.41 V | 6.03 V |
+| mos_tt, 27 C | 5.32 V | 5.87 V |
+| mos_ff, 27 C | 4.82 V | 5.37 V |
+
+At VIN 3.0 V the domino's span is 6.0 V, so at mos_ss and 0 or 27 C the latch no longer trips
+and the string draws about 7 uA, and at mos_tt the follow takes 52.75 to 58.75 ns against 50 ns.
+These are crossings outside the CI corners (manystage:crossings). In pump2's own domino, select
+resets C_2 while its span is still at most 4.1 V, so the string does not act there. A latch that
+was set before its span collapsed regrew on V_H in 3 of 54 runs of the same review (VIN 3.6 V,
+0 and 27 C), so only a latch held reset through the collapse, as select holds it (DR5-1), is
+known to regrow on V_L.

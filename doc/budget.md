@@ -188,22 +188,27 @@ points), so select signs off on "c" in CI (manystage:select_rc in signoff/pendin
 ## pump2 on the schematic
 
 pump2 holds 470 MOS on its schematic: 44 in the two stages, 2 bypass switches, 51 in the three
-SPDTs, 40 in the two clkgens and 333 in select. Each of its benches simulates 5.505 us (a 2 us
-ramp of VIN, 100 settle periods from the first clock edge and a window of 10 periods) with a
-0.5 ns maximum step, and stores the window alone.
+SPDTs, 40 in the two clkgens and 333 in select. Each of its benches simulates 5.505 us (100
+settle periods from the first clock edge and a window of 10 periods, with VIN ramped in the
+first 0.5 us) with a 0.5 ns maximum step, and stores the window alone.
 
 | run | corner | simulated us | seconds | seconds per simulated us | seconds per MOS and simulated us | peak memory |
 |---|---|---|---|---|---|---|
-| 10 us power-up run of the steady circuit, alone | mos_tt | 10 | 326 | 32.6 | 0.069 | 53 MB |
+| 10 us power-up run of the steady circuit, 2 us ramp, three at a time | mos_tt | 10 | 326 | 32.6 | 0.069 | 53 MB |
 | the same | mos_ss | 10 | 336 | 33.6 | 0.071 | 54 MB |
 | the same | mos_ff | 10 | 349 | 34.9 | 0.074 | 54 MB |
-| steady, ripple, efficiency, six at a time (`make pump2`) | all three | 5.505 each | 158 to 176 each | 29 to 32 | 0.061 to 0.068 | 104 MB for the call |
+| 10 us power-up run, 0.5 us ramp, beside `make pump2` (11 runs on 8 cores) | mos_tt | 10 | 379 | 37.9 | 0.081 | 53 MB |
+| the same | mos_ss | 10 | 336 | 33.6 | 0.071 | 54 MB |
+| the same | mos_ff | 10 | 438 | 43.8 | 0.093 | 54 MB |
+| steady, ripple, efficiency (`make pump2`, five at a time, beside the three above) | all three | 5.505 each | 189 to 438 each | 34 to 80 | 0.073 to 0.17 | 104 MB for the call |
+| steady at mos_tt in CI's `make sim`, alone in its step (8-core CI run) | mos_tt | 5.505 | 156 | 28.4 | 0.060 | 104 MB |
 
-The 10 us runs were made on 2026-12-22 with manystage.sim.ngspice on one thread each, three at a
-time on the 8-core machine, under `/usr/bin/time`. `make pump2` (nine runs) took 352 s of wall
-time and 1,536 CPU seconds on the same day. pump2 runs at about 0.07 s per MOS and simulated us,
+All runs were made on 2026-12-22 on the 8-core machine, with manystage.sim.ngspice on one thread
+each for the 10 us runs, under `/usr/bin/time`. `make pump2` (nine runs) took 438 s of wall time
+and 1,823 CPU seconds, with eight to eleven runs sharing the eight cores, which is why its rate
+is above the others. Alone a pump2 run costs about 0.06 to 0.07 s per MOS and simulated us,
 somewhat above the 0.055 s of doubler_stage's "c" netlist, and CI's one steady run at mos_tt
-costs about 3 CPU minutes.
+costs under 3 CPU minutes.
 
 ## antenna step
 
