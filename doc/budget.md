@@ -233,24 +233,24 @@ The estimate counts every run that CI will make once pump2 is built. pump2's row
 measured on its schematic above, 33 s per simulated us at 470 MOS, for the merged netlist as
 well, and the faults drawn in the layout alone take it scaled to about 683 MOS on Magic's
 netlist (48 s per simulated us). The runs and simulated times are those of the project
-architecture, section CI and budgets, with every pump2 bench 2 us longer for the ramp of VIN.
+architecture, section CI and budgets, with every pump2 bench 0.5 us longer for the ramp of VIN.
 
 | part | simulated us per run | runs | CPU minutes |
 |---|---|---|---|
 | pump2 steady, ripple, efficiency (measured on the schematic) | 5.5 | 9 | 25.6 |
-| pump2 select | 47 | 3 | 77.6 |
-| pump2 overstress (11, 01, 00, 10, 11, 10 at 200 and 0 uA) | 42 | 3 | 69.3 |
+| pump2 select | 45.5 | 3 | 75.1 |
+| pump2 overstress (11, 01, 00, 10, 11, 10 at 200 and 0 uA) | 40.5 | 3 | 66.8 |
 | nmos_min_width and short_diodes on vout (steady, merged) | 5.5 | 6 | 18.2 |
 | half_output_bank and half_pump_bank (ripple bench, Magic's netlist) | 5.5 | 6 | 26.4 |
-| overstress faults on their short rows (merged) | 11 to 15 | 9 | 64.4 |
+| overstress faults on their short rows (merged) | 9.5 to 13.5 | 9 | 56.9 |
 | doubler_stage ("rc", measured) | 6 | 6 | 3.8 |
 | spdt ("rc", measured, with its faults and the vh_step bench) | 1 to 3.5 | 87 | 4.8 |
 | clkgen and the logic cells ("rc", measured) | 0.5 to 6 | 36 | 16.5 |
 | select ("c", measured, with its fault) | 3.4 to 7.8 | 18 | 37 |
 | fit check, four pump2 points on the schematic | 5.5 | 4 | 12.1 |
-| total | | about 190 | 356 |
+| total | | about 190 | 343 |
 
-356 CPU minutes are about 45 minutes of wall time on 8 cores and about 3 hours on 2 cores, so CI
+343 CPU minutes are about 45 minutes of wall time on 8 cores and about 3 hours on 2 cores, so CI
 cannot fit 60 minutes on a 2-core machine with pump2 as the architecture plans it, and
 manystage:budget:ci_2core stays in signoff/pending. The levers, in this order, are fewer devices
 in select (333 of pump2's 470 MOS; a dynamic register would save 4 MOS each, at the cost of its
