@@ -67,13 +67,13 @@ follow the architecture's equations with the bypass switches in the load's path 
 control power of the nets that switch every period (clk and its inverse in select, the clock
 input of both clkgens, every net of a running clkgen and the three repeated write pulses).
 
-| figure, code 00 at mos_tt | hand | schematic |
+| figure, code 00 at mos_tt | hand (sizing/report.md) | schematic (`make pump2`, Results) |
 |---|---|---|
 | VOUT | 9.146 V | 9.140 V |
 | drop 3 VIN - VOUT | 0.754 V | 0.760 V |
 | losses beyond 3 VIN I | 226 uW | 411 uW |
 | efficiency | 82.9 % without bottom plates, 74.8 % with them | 76.5 % |
-| ripple | at most 100 mV | 23.8 mV |
+| ripple | at most 100 mV | 22.8 mV |
 
 The output matches within 1 %, so the hand Rout holds. The hand losses are 55 % of the
 simulated ones, which is the shortfall that the stage bench already shows for one stage (hand
@@ -86,8 +86,8 @@ the simulated ripple is about a quarter of that bound. tests/test_pump2.py holds
 ## Benches
 
 Every bench starts from the power-up fixture benches/pump2_power_up.inc. VIN rises from 0 V in
-0.5 us (the ramp of select's sequence bench) with D1 and D2 at the bench's code, the clock runs from the start, and the 200 uA load
-switches on as VIN reaches 3.3 V. select's power-on reset runs, then select enables stage 1 and
+0.5 us (the ramp of select's sequence bench) with D1 and D2 at the bench's code, the clock
+runs from the start, and the 200 uA load switches on as VIN reaches 3.3 V. select's power-on reset runs, then select enables stage 1 and
 stage 2 in turn. No .ic is placed on any net. The decks save only the nets that their figures
 read and store only the measured window, and run with a 0.5 ns maximum step.
 
