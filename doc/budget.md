@@ -107,6 +107,16 @@ With select in, whole CI runs were made on 2026-12-22 in fresh clones with an em
 
 select's sign-off peaked at 0.43 GB.
 
+With pump2's schematic in, whole CI runs were made on 2026-12-22 in fresh clones with an empty
+HOME: held to six cores (`taskset -c 2-7`) on 028ad84, partly beside the 2-core run, and held to
+two cores (`taskset -c 0,1`) on 88df3ce, which differs from it only in the pump2 datasheet. The
+last column is pump2's steady bench at mos_tt on the schematic, part of `make sim`.
+
+| run | wall time | pytest | size and netlists (fresh) | stage bench through manystage sim | doubler_stage | spdt | logic cells | clkgen | select | pump2 steady |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 6 cores (`taskset -c 2-7`) | 1298 s | 123 s | 38 s | 10 s | 72 s | 90 s | 117 s | 175 s | 417 s | 172 s |
+| 2 cores (`taskset -c 0,1`) | 2190 s | 131 s | 38 s | 33 s | 195 s | 161 s | 136 s | 368 s | 874 s | 164 s |
+
 ## spdt
 
 The SPDT is signed off on Magic's netlist with parasitics "rc", which holds 31 MOS (one per
