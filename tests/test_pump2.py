@@ -9,24 +9,20 @@ from conftest import CASES, ROOT
 from manystage import cli, netlist, sizing, topology
 from manystage.errors import InputError
 from manystage.model import devices, hand
+from manystage.measure import spice
 from manystage.sim import ngspice
 from manystage.size import pump
 
 # pump2 on the merged netlist (architecture, CI and budgets)
 MOS_LIMIT = 250
-KIT_MOS = re.compile(r"^X\S+\s+(?:\S+\s+){4}(sg13_hv_nmos|sg13_hv_pmos)\s", re.MULTILINE)
-INSTANCE = re.compile(r"^(x\S+)\s+(.*\S)\s+(\w+)\s*$", re.MULTILINE)
 
 
 def netlist_mos(folder, name):
-    """MOS of a cell counted from its generated netlist and those of the cells it instantiates."""
-    path = folder / f"{name}.spice"
-    if not path.is_file():
-        raise InputError(f"{path}: no netlist")
-    text = path.read_text()
-    if f".subckt {name} " not in text:
-        raise InputError(f"{path}: no .subckt {name}")
-    return len(KIT_MOS.findall(text)) + sum(netlist_mos(folder, match[3]) for match in INSTANCE.finditer(text))
+    """MOS of a cell counted through its instances, from the netlists written in folder."""
+    found = {}
+    for path in sorted(folder.glob("*.spice")):
+        found.update(spice.subckts(path.read_text()))
+    return len(spice.flatten(found, name).devices)
 
 
 def loaded():
