@@ -676,6 +676,12 @@ that pump2 takes.
        mos_ff alone.
      - make pump2 (vout, o1 and the other rows at three corners); CI's steady bench at mos_tt;
        the spdt sign-off.
+   * - P2-2
+     - clkgen's x2b and n0 overshoot both rails at the clock edges, a stopped clkgen leaves
+       p_ph3_ab below ground, and at no load mp_bypass2 and C_2's SPDT exceed 3.63 V.
+     - high
+     - None yet.
+     - pump2's overstress rows in signoff/pending.
 
 The change of mp_h was read by one fresh reviewer, who had no part in it, together with a first
 proposal to ramp VIN in 2 us in pump2's benches, under which pump2 had reached its rows at all

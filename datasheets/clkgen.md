@@ -106,6 +106,10 @@ high for 0.5 ns 84.87 %.
 | stage_clocked_efficiency | at least 61 % | the stage's 0.5 mW of losses and the generator's 50 uW, at 0.9 V of drop |
 | stage_clocked_vterm | at most 3.63 V | the locked overstress row of the stage |
 
+stage_clocked_vterm reads the stage's devices only. clkgen's own devices miss the locked 3.63 V
+overstress rows, because x2b and n0 overshoot both rails at the clock edges, and a clkgen stopped
+after it has run leaves p_ph3_ab below ground (pump2's overstress rows in signoff/pending).
+
 ## Benches
 
 Every bench feeds one clkgen into a real doubler_stage, from one supply. Vgen, a 0 V source in
@@ -236,6 +240,9 @@ phases_duty1 (52.97 % against 55 % at mos_ss) and rest_level (0.277 V against 0.
 The stage clocked by clkgen gives 67.9 to 68.2 % against 69.6 to 70.1 % with ideal clocks
 (doubler_stage datasheet), so the generator and its edges cost about 2 points. The whole run
 took 2 min 48 s of wall time and 12 min 50 s of CPU on 8 cores.
+
+The phases bench drives en from an ideal source. en supplies ph2's pull-up, so a real driver of en
+lengthens the underlap, and with select's en buffer the underlap misses phases_underlap at mos_ss.
 
 ## Layout
 

@@ -59,8 +59,10 @@ mos_tt, mos_ss and mos_ff on Magic's netlist with parasitics "rc".
 
 ## Benches
 
-Each gate input is driven by an inv, so its edge is real, and delays run from 50 % of the input
-to 50 % of the output. A row that takes the larger of two edges or two inputs takes the worse.
+Each input under test is driven by an inv, so its edge is real, and delays run from 50 % of the
+input to 50 % of the output. A row that takes the larger of two edges or two inputs takes the
+worse. invg and nor2g run with en tied to vdd. en carries their pull-up current, so a driver on en
+slows their rising output.
 
 | bench | deck | cells | figures |
 |---|---|---|---|

@@ -117,8 +117,9 @@ a stand-in without o1, which must fail.
 | branch_imbalance | ripple.branch_imbalance_mv | within 10 mV either way | project (design review DR-4) |
 | o1 | steady.o1_v | at least 5.75 V | project: stage 1 inside pump2 holds the stage_drop row of 0.85 V |
 
-The rows of the select and overstress benches, the area row and the mim_max row are not built
-yet and stand in signoff/pending.
+The select and overstress benches are not built yet, and their rows stand in signoff/pending
+with the area and mim_max rows. The overstress rows and peak_terminal_stretch are listed there
+as misses, because the built cells already exceed them.
 
 ## Results
 

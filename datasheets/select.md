@@ -94,7 +94,7 @@ and the SPDT writes half a period later.
 | 01 to 11 | 1 en1 down; 2 C_1 reset; 4 B_1 down |
 | 01 to 00 | 1 B_2 set; 2 en2 up; 4 C_2 set |
 | 01 to 10 | 1 en1 down; 2 C_1 reset; 4 B_1 down; 5 B_2 set; 6 en2 up; 8 C_2 set |
-| 00 to 11 | 1 en2 down; 2 C_2 reset; 3 C_1 reset; 4 B_2 reset; 5 en1 down; 7 B_1 down |
+| 00 to 11 | 1 en2 down; 2 C_2 reset; 4 B_2 reset; 5 en1 down; 6 C_1 reset; 8 B_1 down |
 | 00 to 01 | 1 en2 down; 2 C_2 reset; 3 C_1 reset; 4 B_2 reset; 5 C_1 set |
 | 00 to 10 | 1 en1 down; 2 C_1 reset; 4 B_1 down, B_2 and C_2 reset; 5 B_2 set; 7 C_2 set (en2 stays up) |
 | 10 to 11 | 1 en2 down; 2 C_2 reset; 4 B_2 reset |
